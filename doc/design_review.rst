@@ -1,0 +1,148 @@
+Design review
+=============
+
+The plan for the first integrator went through a design review before any cell was drawn, and each fault it found was fixed in the plan without easing a requirement. This page keeps the project's side of it: for every row, the test or run that is meant to catch the case, and how much of that exists today. The figures in the failing cases are the estimates of the review itself. We have not rerun them here, and the runs named in the last column are the ones that will.
+
+A row is only counted as covered when its test or run is in the repository and runs in CI. Where part of it exists, the row says "partly" and names that part. Rows that are not covered yet name what will cover them.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 30
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run, and status
+   * - R1
+     - With Ci equal to Cs, the first integrator peaks at about 75.5 mV (hand bound 77 mV), because it only carries shaped quantization noise. Scaling that peak to 0.225 V takes Cs/Ci near 2.98, so beta drops from the assumed 0.43 to about 0.2, and the original loads would need about 1000 uA to settle.
+     - serious
+     - Cs/Ci comes from the loop before sizing. The load is cut to about 0.2 pF per side, and the budget is redone at ss 125 C with the supply row marked at risk.
+     - A requirements test that Cs/Ci of the design case is within 5 % of 2.98 and that the unit-gain peak stays under the hand bound, plus the sizer's supply prediction at all nine points. Not covered yet: the requirements step and the joint sizer are later issues.
+   * - R2
+     - One reference pair drives the whole of Cs. A sample at u = 0 then steps the output by 1.76 V, far outside the range, so the fit cannot measure charge transfer where the loop actually works.
+     - serious
+     - Cs is built as the 31-unit DAC, with each thermometer bit gated by phi2 inside the block. The pointer logic stays outside.
+     - LVS of the 31 units per side, the fit bench applying DAC codes next to the input, and the SNDR row. Not covered yet: all three come with the integrator cell.
+   * - R3
+     - The OTA noise budget counted only the input pair and divided by beta. With the sinks and sources included NF is about 3, and because the charge is kept every cycle, beta belongs in the numerator.
+     - serious
+     - The input-referred OTA noise is taken as 2kT gamma NF beta/(C_Leff OSR), both in the sizer and in the hand check.
+     - A unit test of the expression against a hand value at one point, and the noise bench against its transient-noise check at tt 27 C. Not covered yet: the expression comes with the sizer, and the bench with the noise issue (``unbuilt:bench:noise_trnoise`` on ``signoff/pending``).
+   * - R4
+     - The settling window had no room for the non-overlap, the phi2d skew and the two switches in series with Cs (about 1.8 ns of RC with 5/0.35 um switches), so the error came out near 0.86 %. Reading the output "after 7.8125 ns" would also fall after phi2 has opened.
+     - serious
+     - The window is budgeted item by item. The OTA time constant is at most 1.0 ns at ss 125 C with high capacitance, and the switch RC at most 0.2 ns. The error is read at the falling edge of phi2 against the value the same circuit reaches after a long hold.
+     - The settle bench, and a unit test of the settling measure on synthetic waveforms just inside and just past 0.5 %. Not covered yet: the settle bench of the integrator issue.
+   * - R5
+     - A PMOS pair at ff 125 C has an lvt \|VGS\| near 0.1 V, so with vcmi at 0.3 V it keeps only about 0.14 V of VSD and A0 falls to about 40 dB. At ss -40 C the same pair needs 0.75 V and leaves the tail no headroom.
+     - serious
+     - The input polarity is a sizer decision taken from all nine points. The stack, A0, swing and folding-node pole are checked at each point, and the layout generator takes the polarity as a parameter.
+     - The corner check output for both polarities in ``design/``, and the gain row at ff 125 C. Partly: ``lubeloop.sizing_ota`` picks the polarity from all nine points and writes the comparison of both polarities to ``design/``. The gain row at ff 125 C comes with the integrator.
+   * - R6
+     - An AC or .noise bench with the OTA in a purely capacitive phase-2 network has no DC path at the virtual grounds. ngspice then reports a singular matrix, or after source stepping leaves the virtual grounds 0.39 V and 0.05 V away from their bias without any error.
+     - serious
+     - Those benches get a DC-only path to vcmi at each virtual ground, and they fail when a virtual ground sits more than 10 mV from vcmi.
+     - The loopgain and noise benches print the check, and a unit test shows that a bad operating point fails the bench. Partly: the loopgain bench has the DC-only paths and the 10 mV check, with its unit test in ``tests/test_loopgain.py``. The noise bench is a later issue.
+   * - R7
+     - With W and L swapped in the table lookup, the input device (hundreds of um wide) is looked up at an L far outside the table. A sizer rerun then exits with a range error, which signoff counts as no catch.
+     - serious
+     - The fault is a command fault on the corner check. The corner check reports any out-of-table lookup or missing row as a failed row with its reason and never crashes.
+     - The fault entry itself, and a unit test of the corner check on an out-of-range design. Not covered yet: both come with the gm/ID tables and the sizer (``unbuilt:fault:swapped_wl``).
+   * - R8
+     - With Cs halved in the layout, signoff keeps only nets labelled in the top cell. The Cs plate nets had no label, so the noise script would not find Cs and the fault would go uncaught.
+     - serious
+     - The shared bottom-plate net of each side is labelled. The noise script sums the MIM capacitance on it and fails with a reason when the label is missing.
+     - The two fault entries (lvs and spec:noise), and a unit test on a netlist fixture without the label. Not covered yet: the integrator layout and the noise bench (``unbuilt:fault:cs_half_lvs``, ``unbuilt:fault:cs_half_noise``).
+   * - R9
+     - A native input switch that is open in phase 2, with refn on its plate side, leaks 2 to 8.4 uA into the refn switch at ff 125 C, and the amount depends on the input.
+     - minor
+     - The switch table was corrected. Every open switch is checked at ff 125 C against the switch that holds its node, a T-switch is allowed, and settling is taken against the circuit's own settled value.
+     - The corner check rows for switch leakage, and the fit's charge-transfer sweep at ff 125 C. Not covered yet: the switch sizing and the fit come with the integrator.
+   * - R10
+     - With the tail at half width and cmc controlling only a small share of the sink current, the outputs run to a rail and a settle measure based on crossings voids the run.
+     - minor
+     - cmc controls at least 30 % of that current, and the settle bench measures at fixed times.
+     - The tail fault entry. Not covered yet: it comes with the settle bench (``unbuilt:fault:tail_half_width``).
+
+Second review
+-------------
+
+A second review of the plan (issue 6) added three cases. They change benches and port timing rather than the cell, so they are kept apart from the first table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 35 25
+
+   * - id
+     - failing case
+     - rule
+     - status
+   * - C1
+     - The SNDR test tone sits near the band edge, so its distortion is invisible. At 1.9 MHz both HD2 and HD3 land out of band, and a third harmonic at -50 dBc from native-switch leakage at ff 125 C would still pass a noise-limited 74 dB result.
+     - The SNDR bench also runs the 40 mismatch runs with a coherent -2.5 dBFS tone below fB/5 (about 0.39 MHz), and it reports the worse of the two tones.
+     - Not built yet. The SNDR bench is a later issue, and the row is open on ``signoff/pending`` under ``integrator:spec:sndr*``.
+   * - C2
+     - No bench loads the outputs with the next stage, so settling can pass on an unloaded output.
+     - The integrator outputs carry an external load of 0.2 pF per side (the next stage's sampling capacitor and the quantizer feedforward path). This comes on top of the block's own CMFB capacitors and wiring. The sizer and the loopgain, settle and fit benches connect it.
+     - Partly. The loopgain bench connects it (``benches/loopgain.sp``, 0.2 pF from each output to vss). The settle and fit benches and the joint sizer are later issues.
+   * - C3
+     - The clocks leave only the 0.25 ns non-overlap between phi1 falling and phi2 rising, which is the time the quantizer and the DWA logic have to produce the DAC code.
+     - The port timing lets phi1 fall early, so that a decision time of 2 ns is left before phi2 rises. phi2 keeps its length (half the period less the non-overlap), and phase 1 gives up the time.
+     - Not built yet. The clocked benches come with the integrator, and their rows are open on ``signoff/pending`` (``integrator:spec:settling*`` and the other spec rows of the integrator).
+
+Port timing for C3
+~~~~~~~~~~~~~~~~~~
+
+The clock period is 15.625 ns (64 MHz). Times below are taken from the rising edge of phi1. Compared with symmetric clocks, only the falling edge of phi1 moves, 1.75 ns earlier, so phi2 keeps both its length and its place in the period.
+
+.. list-table::
+   :header-rows: 1
+
+   * - signal
+     - rises at (ns)
+     - falls at (ns)
+     - high for (ns)
+   * - phi1
+     - 0
+     - 5.8125
+     - 5.8125
+   * - phi1d
+     - 0
+     - 5.9625
+     - 5.9625
+   * - phi2
+     - 7.8125
+     - 15.375
+     - 7.5625
+   * - phi2d
+     - 7.8125
+     - 15.525
+     - 7.7125
+
+The intervals that define it:
+
+.. list-table::
+   :header-rows: 1
+
+   * - interval
+     - from
+     - to
+     - length (ns)
+   * - decision time
+     - phi1 falling
+     - phi2 rising
+     - 2.0
+   * - non-overlap
+     - phi2 falling
+     - phi1 rising
+     - 0.25
+   * - delayed-clock skew
+     - phi1 or phi2 falling
+     - phi1d or phi2d falling
+     - 0.15
+
+phi2 is high for 7.8125 - 0.25 = 7.5625 ns. phi1 is high for what is left of the period, 15.625 - 7.5625 - 2.0 - 0.25 = 5.8125 ns. The thermometer bits d[30:0] are produced in the decision time and must be stable before phi2 rises. Only the falling edges of phi1d and phi2d are delayed, and phi2d still falls 0.10 ns before phi1 rises, so the delayed phase 2 never overlaps phase 1.

@@ -1,0 +1,66 @@
+# lubeloop
+
+lubeloop is a Python sizing tool for switched-capacitor delta-sigma modulators. It starts from a noise transfer function and ends with a laid-out, extracted and signed-off first switched-capacitor integrator on sky130 at 1.2 V. The first release proves it on one block, the first integrator of the third-order low-distortion modulator of "Delta-Sigma Modulator Topologies for High-Speed High-Resolution A/D Converters" (Hamoui and Martin), with a 5-bit quantizer, OSR 16 and a 64 MHz sampling clock.
+
+Each step writes a file that the next step reads, so any step can be rerun alone and every intermediate result can be read. The chain goes from the NTF and its loop coefficients (sympy) to a behavioural loop (numpy), then to the integrator requirements, gm/ID tables swept in ngspice, the sizing, the xschem schematics and the klayout.db layout, and finally to the benches that the sign-off run simulates on the extracted netlists.
+
+The first cell we build is the OTA (cell `ota`), a fully differential folded cascode with a common-mode control port for the switched-capacitor common-mode feedback of the integrator. Its input-pair polarity is picked by the sizer from all nine corner and temperature points. The integrator that instantiates it comes in a later issue.
+
+## Tools
+
+| tool | used for |
+|---|---|
+| ngspice | gm/ID sweeps and every bench |
+| Magic | extraction, full DRC rules and LEF |
+| Netgen | LVS |
+| KLayout, with its Python module `klayout.db` | layout generation and the KLayout DRC deck |
+| xschem | schematics, symbols and schematic netlists |
+| `signoff` | the sign-off command, which runs DRC, LVS, extraction, the benches and the fault entries |
+
+The sky130A kit is read from `$PDK_ROOT` (default `/opt/pdk`). The Python packages numpy, sympy, klayout and pytest are installed from PyPI with the project. Note that xschem needs the folder `~/.xschem` to exist, otherwise it can exit without writing a netlist.
+
+`signoff run signoff/integrator.toml` ends with a verdict line. Only a last line of `SIGNOFF PASS` means the block is signed off. `SIGNOFF OPEN` means that everything that failed is listed on `signoff/pending`, so CI passes but the block is not signed off. `SIGNOFF FAIL` exits with status 1.
+
+We do not use the `deltasigma` package. Version 0.2.2 installs on Python 3.11 but does not import with any numpy that installs there (`np.float` is gone), so our own sympy and numpy code does its job.
+
+## Getting started
+
+On a fresh machine with the tools above, this builds every netlist and layout from source, runs the unit tests and runs the whole sign-off:
+
+```
+bash .ci/run
+```
+
+The same job by hand, without the checks that `.ci/run` adds around it:
+
+```
+python3 -m venv .venv && .venv/bin/pip install -e '.[test]' && mkdir -p ~/.xschem && make PYTHON=.venv/bin/python signoff
+```
+
+The unit tests alone:
+
+```
+python3 -m venv .venv && .venv/bin/pip install -e '.[test]' && .venv/bin/python -m pytest -q
+```
+
+`.ci/run` writes the sign-off output to `build/signoff.out` and prints `signoff/pending` after it. It fails when pytest runs no test, when a tool is missing from PATH, or when the last line of the sign-off is neither `SIGNOFF PASS` nor `SIGNOFF OPEN`. Sign-off runs on two cores by default (`JOBS=4 bash .ci/run` changes that).
+
+## Locked limits
+
+`signoff/integrator.limits.toml` is a copy of the locked specification and never changes. Every binding row must hold after extraction at tt, ss and ff, each at -40, 27 and 125 C. `signoff lock` compares the project's copy with the locked file, and `signoff run` repeats that comparison as its `lock` check. The locked pending list works the same way, so rows on `signoff/pending` can be dropped or narrowed and their reasons reworded, but the only new rows allowed are `tool:` rows.
+
+## Repository
+
+| folder | contains |
+|---|---|
+| `lubeloop/` | the Python package |
+| `design/` | requirements and sizing written by the tool, committed with their generator |
+| `tables/` | gm/ID tables, committed with their generator |
+| `xschem/` | schematics and symbols |
+| `benches/` | ngspice decks and bench scripts |
+| `signoff/` | sign-off configuration, the locked limits and the pending list |
+| `lef/`, `veriloga/` | hand-over views of the integrator |
+| `doc/` | datasheet, design review table and notes |
+| `tests/` | unit tests, with `cases/` for inputs we write, `fixtures/` for files taken from elsewhere and `faults/` for the fault patches |
+| `mk/` | make fragments included by the `Makefile` |
+| `.ci/run` | the CI job |

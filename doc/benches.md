@@ -1,0 +1,42 @@
+# Benches
+
+## Loop gain (`loopgain`)
+
+The loopgain bench measures the differential loop gain of the OTA cell `ota` as it sits in the integrator during phase 2. Each side has Cs from the virtual ground to an AC-grounded reference, Ci from the opposite output back to that virtual ground (outp returns to inn, because the OTA is non-inverting from inp to outp), a 0.2 pF load at each output and the CMFB capacitor Cc from each output to cmc. The values are `.param` lines at the top of `benches/loopgain.sp`.
+
+| parameter | value | meaning |
+|---|---|---|
+| vcmi | 0.9 V | virtual-ground level, 0.3 V for a PMOS input pair |
+| vcm | 0.6 V | output common mode |
+| cs, ci | 0.75 pF, 0.25 pF | sampling and integrating capacitors per side |
+| cload | 0.2 pF | external load per output (next-stage sampling and quantizer path) |
+| cc | 0.05 pF | CMFB capacitor per output |
+| kcm | 100 | gain of the continuous common-mode loop |
+| ibias | 10 uA | reference current into ibias |
+| rdc | 1e15 Ohm | DC-only path from each virtual ground to vcmi |
+
+The switched-capacitor CMFB has no DC path at cmc, so the bench replaces it with an ideal source, cmc = v(cmb) + kcm ((v(outp) + v(outn))/2 - vcm). The virtual grounds have no DC path either, since only capacitors and gates touch them. Without rdc, ngspice fails the operating point with a singular matrix at vgp. With 1e15 Ohm against 1 pF the pole lies near 0.2 mHz, so the resistors hold the DC level and are open from 10 Hz up.
+
+The loop is broken between each network node (vgp, vgn) and the OTA input (inp, inn) by Tian's probe, a 0 V source plus a current source on each side, driven in antiphase. The deck runs two AC sweeps from 10 Hz to 10 GHz at 40 points a decade: first with ±0.5 V on the voltage sources, then with ±0.5 A on the current sources. With v1 the differential OTA input in the first run and i2 the differential current through the probe sources in the second, the loop gain is
+
+    T = (i2 - v1) / (1 + v1 - i2)
+
+which is Middlebrook's combination of the voltage and current return ratios. It includes the loading of the network by the OTA input capacitance, which a voltage injection alone misses. The derivation is in `lubeloop/loopgain.py`.
+
+The deck writes `loopgain_op.txt`, `loopgain_v.txt` and `loopgain_i.txt` into its run folder, and `benches/loopgain_post.py` reads them from `$SIGNOFF_DIR` (or from a folder given on its command line, or the current folder). It prints these figures:
+
+| figure | meaning |
+|---|---|
+| a0_db | differential output over differential OTA input at 10 Hz |
+| t0_db | loop gain at 10 Hz |
+| ugf_hz | first frequency where the loop gain falls through 0 dB, interpolated in log f |
+| pm_deg | phase margin, the smallest over all 0 dB crossings |
+| vgp_offset_mv, vgn_offset_mv | virtual-ground level minus vcmi at the operating point |
+
+The script prints no figure and exits with 1 when the operating point is off (a virtual ground more than 10 mV from vcmi, or an output below 0.15 V or above vdd - 0.15 V), when the loop gain at 10 Hz is not negative feedback or never crosses 0 dB, when the sweep has fewer than 20 points a decade, or when a file is missing or has a line it cannot read. signoff then reports the run as giving no value, with the reason.
+
+The DC operating point is open loop for the differential mode, because the feedback capacitors carry no DC. A mismatch sample with an input offset therefore puts an output at a rail, and the bench fails it. This bench is meant for nominal runs and is not given `samples`.
+
+### Checks
+
+`tests/test_loopgain.py` tests the measurement on synthetic bench files (both limits, both sides, missing and damaged files). It also runs the deck in ngspice on `tests/cases/loopgain/ota_linear.sp`, a two-stage VCCS stand-in with an input capacitance, and compares A0, UGF and phase margin with the loop gain of its half circuit in closed form (1 % on UGF, 1 degree on the margin). For that case `python3 benches/loopgain_post.py FOLDER` on the test's run folder prints a0_db = 60, ugf_hz = 6.30499e+08 and pm_deg = 59.5729, while the closed form gives 6.30503e8 Hz and 59.573 degrees. A voltage injection alone would read 6.58e8 Hz and 64.0 degrees there.
