@@ -6,7 +6,7 @@
 .param vref = 0.6
 .param cs = 0.75p
 .param ci = 0.25p
-.param cload = 0.2p
+.param cload = 0.15p
 .param cc = 0.05p
 .param kcm = 100
 .param ibias = 10u

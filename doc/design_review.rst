@@ -87,8 +87,8 @@ A second review of the plan (issue 6) added three cases. They change benches and
      - Not built yet. The SNDR bench is a later issue, and the row is open on ``signoff/pending`` under ``integrator:spec:sndr*``.
    * - C2
      - No bench loads the outputs with the next stage, so settling can pass on an unloaded output.
-     - The integrator outputs carry an external load of 0.2 pF per side (the next stage's sampling capacitor and the quantizer feedforward path). This comes on top of the block's own CMFB capacitors and wiring. The sizer and the loopgain, settle and fit benches connect it.
-     - Partly. The loopgain bench connects it (``benches/loopgain.sp``, 0.2 pF from each output to vss). The settle and fit benches and the joint sizer are later issues.
+     - The integrator outputs carry a stated external load of 0.15 pF per side (0.1 pF for the next stage's sampling capacitor and 0.05 pF for the quantizer feedforward path). With the block's own CMFB capacitor of 0.05 pF this is the budget's 0.2 pF per side, and the OTA's own junctions and wiring come on top. The sizer and the loopgain, settle and fit benches connect it.
+     - Partly. The loopgain bench connects it (``benches/loopgain.sp``, 0.15 pF from each output to vss and 0.05 pF to cmc), and the first sizing was set with that bench. The settle and fit benches and the joint sizer are later issues (``unbuilt:tool:ota_sizer:external_load`` on ``signoff/pending``).
    * - C3
      - The clocks leave only the 0.25 ns non-overlap between phi1 falling and phi2 rising, which is the time the quantizer and the DWA logic have to produce the DAC code.
      - The port timing lets phi1 fall early, so that a decision time of 2 ns is left before phi2 rises. phi2 keeps its length (half the period less the non-overlap), and phase 1 gives up the time.

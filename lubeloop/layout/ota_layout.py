@@ -10,14 +10,17 @@ import klayout.db as kdb
 from .. import ota
 from .primitives import (Canvas, Finger, Row, draw_row, draw_tap_ring, draw_tap_strip,
                          route_channel, row_height)
-from .tech import snap
+from .primitives import STRIP_GAP
+from .tech import RULES, snap
 
-# matched groups share one row each; the bias devices are grouped by size
-MATCHED = [("pair",), ("tail",), ("src",), ("fcas",), ("rcas",), ("sink", "cmfb")]
+# Matched groups, in the order they are stacked away from the other region's
+# edge, so that the outputs and folding nodes stay short: the return cascodes
+# face the folding cascodes across the gap, with the pair and the sources next.
+MATCHED = [("rcas",), ("fcas",), ("pair",), ("src",), ("sink", "cmfb"), ("tail",)]
 ROW_GAP = 0.6
 RING_MARGIN = 0.6
 REGION_GAP = 1.5
-MAX_ROW_WIDTH = 24.0
+MAX_ROW_WIDTH = 40.0
 
 
 def load_sizes(path):
@@ -142,6 +145,11 @@ def stack(canvas, rows, y_start):
     return placed
 
 
+def needs_strip(row, ring_box):
+    """A row right above the ring's own bottom side needs no strip of its own."""
+    return row.y - STRIP_GAP - RULES["tap_width"] - RULES["diff_space"] > ring_box[1]
+
+
 def bbox_of(rows):
     return (
         min(r.bbox[0] for r in rows) - RING_MARGIN,
@@ -162,19 +170,22 @@ def build(sizing_path, polarity=None):
     layout.dbu = 0.001
     canvas = Canvas(layout, "ota")
 
-    # substrate-tied NMOS region below, well of PMOS above
-    placed_n = stack(canvas, n_rows, 0.0)
+    # substrate-tied NMOS region below, well of PMOS above; the NMOS rows are
+    # stacked bottom-up, so their order is reversed to end next to the well
+    placed_n = stack(canvas, n_rows[::-1], 0.0)
     box = bbox_of(placed_n)
     ring_n, outer_n = draw_tap_ring(canvas, "p", *box, "vss")
     for row in placed_n:
-        draw_tap_strip(canvas, "p", box[0], box[2], row)
+        if needs_strip(row, box):
+            draw_tap_strip(canvas, "p", box[0], box[2], row)
 
     well_bottom = outer_n[3] + REGION_GAP
     placed_p = stack(canvas, p_rows, well_bottom + 1.5)
     box = bbox_of(placed_p)
     ring_p, outer_p = draw_tap_ring(canvas, "n", *box, "vdd")
     for row in placed_p:
-        draw_tap_strip(canvas, "n", box[0], box[2], row)
+        if needs_strip(row, box):
+            draw_tap_strip(canvas, "n", box[0], box[2], row)
     enc = 0.18
     canvas.box("nwell", outer_p[0] - enc, min(outer_p[1] - enc, well_bottom), outer_p[2] + enc, outer_p[3] + enc)
 
@@ -185,11 +196,17 @@ def build(sizing_path, polarity=None):
     return layout
 
 
+# Nets whose capacitance sets the speed get the tracks next to the rows, so
+# that their buses run the shortest way into the channel.
+FAST_NETS = ["fold_n", "fold_p", "outn", "outp", "inp", "inn"]
+
+
 def track_order(buses):
-    """Ports first in their own order, then inner nets by name."""
+    """Fast nets first, then the other ports in their own order, then inner nets by name."""
     nets = {b.net for b in buses}
-    inner = sorted(nets - set(ota.PORTS))
-    return [p for p in ota.PORTS if p in nets] + inner
+    fast = [n for n in FAST_NETS if n in nets]
+    ports = [p for p in ota.PORTS if p in nets and p not in fast]
+    return fast + ports + sorted(nets - set(fast) - set(ports))
 
 
 def main(argv=None):

@@ -127,9 +127,21 @@ def row_nets(fingers):
     return sd, gates
 
 
+BUS_INSET = 0.25
+
+
+def buses_over(row):
+    """True when the source/drain buses fit over the diffusion itself."""
+    sd, _ = row_nets(row.fingers)
+    return 2 * BUS_INSET + len(sd) * BUS_PITCH - (BUS_PITCH - BUS_WIDTH) <= row.width
+
+
 def row_height(row):
     sd, gates = row_nets(row.fingers)
-    below = SD_BUS_GAP + len(sd) * BUS_PITCH
+    if buses_over(row):
+        below = STRIP_GAP + R["tap_width"] + 0.3
+    else:
+        below = SD_BUS_GAP + len(sd) * BUS_PITCH
     above = GATE_BUS_GAP + len(gates) * BUS_PITCH
     return below, above
 
@@ -178,11 +190,15 @@ def draw_row(canvas, row):
     enc = R["lvtn_enc"]
     canvas.box("lvtn", row.x - enc, y0 - enc, x_end + enc, y1 + enc)
 
-    # source/drain buses below the row
+    # source/drain buses over the diffusion where they fit, else below the row
     bus_y = {}
     for k, net in enumerate(sd_nets):
-        top = y0 - SD_BUS_GAP - k * BUS_PITCH
-        bus_y[net] = (top - BUS_WIDTH, top)
+        if buses_over(row):
+            bottom = y0 + BUS_INSET + k * BUS_PITCH
+            bus_y[net] = (bottom, bottom + BUS_WIDTH)
+        else:
+            top = y0 - SD_BUS_GAP - k * BUS_PITCH
+            bus_y[net] = (top - BUS_WIDTH, top)
 
     # contacted columns
     licon_rows = cut_centres(y0, y1, R["licon"], R["licon_pitch"], R["licon_diff_enc"])
@@ -201,7 +217,9 @@ def draw_row(canvas, row):
         bottom, top = bus_y[net]
         via_y = (bottom + top) / 2
         m1_top = mcon_rows[-1] + R["mcon"] / 2 + R["met1_mcon_enc"]
-        m1_bottom = via_y - R["via1"] / 2 - R["via1_enc"]
+        m1_bottom = min(via_y - R["via1"] / 2 - R["via1_enc"],
+                        mcon_rows[0] - R["mcon"] / 2 - R["met1_mcon_enc"])
+        m1_top = max(m1_top, via_y + R["via1"] / 2 + R["via1_enc"])
         canvas.box("met1", cx - m1_half, m1_bottom, cx + m1_half, m1_top)
         via1_at(canvas, cx, via_y)
 

@@ -2,14 +2,14 @@
 
 ## Loop gain (`loopgain`)
 
-The loopgain bench measures the differential loop gain of the OTA cell `ota` as it sits in the integrator during phase 2. Each side has Cs from the virtual ground to an AC-grounded reference, Ci from the opposite output back to that virtual ground (outp returns to inn, because the OTA is non-inverting from inp to outp), a 0.2 pF load at each output and the CMFB capacitor Cc from each output to cmc. The values are `.param` lines at the top of `benches/loopgain.sp`.
+The loopgain bench measures the differential loop gain of the OTA cell `ota` as it sits in the integrator during phase 2. Each side has Cs from the virtual ground to an AC-grounded reference, Ci from the opposite output back to that virtual ground (outp returns to inn, because the OTA is non-inverting from inp to outp), the stated external load of 0.15 pF at each output and the CMFB capacitor Cc of 0.05 pF from each output to cmc, which together make the budget's 0.2 pF per side. The values are `.param` lines at the top of `benches/loopgain.sp`.
 
 | parameter | value | meaning |
 |---|---|---|
 | vcmi | 0.9 V | virtual-ground level, 0.3 V for a PMOS input pair |
 | vcm | 0.6 V | output common mode |
 | cs, ci | 0.75 pF, 0.25 pF | sampling and integrating capacitors per side |
-| cload | 0.2 pF | external load per output (next-stage sampling and quantizer path) |
+| cload | 0.15 pF | external load per output (0.1 pF next-stage sampling capacitor, 0.05 pF quantizer feedforward path) |
 | cc | 0.05 pF | CMFB capacitor per output |
 | kcm | 100 | gain of the continuous common-mode loop |
 | ibias | 10 uA | reference current into ibias |

@@ -1,0 +1,107 @@
+# OTA design note
+
+The OTA is a fully differential folded cascode with an NMOS input pair (nfet_01v8_lvt). The pair folds into PMOS sources at vdd with PMOS cascodes (pfet_01v8_lvt), and each output returns to vss through an NMOS cascode and a sink that is split in two. One half of each sink sits on the bias voltage cmb and the other half on cmc, so the common-mode feedback controls half of the return current. The devices and their connections are in `lubeloop/ota.py`, and the sizes are in `design/ota.toml`, written by `python3 -m lubeloop.sizing_ota` (`make design`). The build reads the committed sizing file and never reruns the sizer.
+
+| port | meaning |
+|---|---|
+| inp, inn | inputs, the integrator's virtual grounds, common mode vcmi = 0.9 V |
+| outp, outn | outputs, common mode 0.6 V; the OTA is non-inverting from inp to outp |
+| cmc | common-mode control, gate of the cmfb half of each sink |
+| cmb | bias that cmc sits at in balance, for the switched-capacitor CMFB of the integrator |
+| ibias | 10 uA reference current into the block |
+| vdd, vss | 1.2 V and ground; vss is the only substrate tie |
+
+## Bias
+
+All bias voltages follow from the 10 uA that enters ibias. The NMOS diode on ibias (b_ndiode, W/L = 0.8/1.5) is also the gate of every NMOS cascode. Two copies of it (b_nmir) pull 10 uA each out of a Sooch-style PMOS branch (b_psrc under b_pcas, which makes vbp) and out of a PMOS diode (b_pdiode, which makes vbpc for the PMOS cascodes). A second PMOS branch copies vbp into a Sooch-style NMOS branch (b_ncas over b_nsink), which makes cmb. cmb drives the tail and the fixed sink halves. There are four branches of 10 uA, so the bias takes 40 uA, and none of them is in a loop with another, so the network needs no start-up circuit.
+
+The core currents are set by width ratios to the bias devices of the same length. The tail is 21 times b_nsink, each folding source 24 times b_psrc, and each sink and cmfb half 6.5 times b_nsink.
+
+| quantity | design value |
+|---|---|
+| tail | 210 uA (105 uA per pair device) |
+| folding source | 240 uA per side |
+| folded branch | 135 uA per side, at least 0.6 of the tail |
+| sink and cmfb halves | 65 uA each per side at cmc = cmb |
+| bias | 40 uA |
+| total | 520 uA against 600 uA |
+| output common mode and swing | 0.6 V and 0.15 V per side |
+
+## Polarity
+
+Both polarities are sized by a small grid search at ss 125 C and then estimated at the nine points from `tables/gmid_short.npz` (hand model, VSB = 0). The estimate checks the stack margins, the output swing, A0, the input capacitance (at most 0.15 pF, so that beta stays near 0.2), the folding-node pole and the time constant. The pick takes the polarity with fewer points outside the table, then fewer stack and input-capacitance failures, then fewer failures overall. The tables of both polarities are in `design/ota_polarity.txt`, made by `python3 -m lubeloop.sizing_ota`, and the main figures are below.
+
+| point | pair margin V (N / P) | tail margin V (N / P) | pair fT GHz (N / P) | Cin pF (N / P) |
+|---|---|---|---|---|
+| tt -40 C | 0.650 / 0.450 | 0.204 / 0.463 | 2.95 / 0.23 | 0.135 / 1.529 |
+| tt 27 C | 0.562 / 0.262 | 0.219 / 0.591 | 2.64 / 0.20 | 0.130 / 1.622 |
+| tt 125 C | 0.453 / 0.005 | 0.237 / 0.766 | 2.20 / 0.15 | 0.127 / 1.795 |
+| ss -40 C | 0.682 / 0.555 | 0.176 / 0.361 | 2.93 / 0.23 | 0.135 / 1.523 |
+| ss 27 C | 0.594 / 0.369 | 0.189 / 0.489 | 2.62 / 0.20 | 0.131 / 1.602 |
+| ss 125 C | 0.485 / 0.110 | 0.206 / 0.665 | 2.19 / 0.15 | 0.127 / 1.784 |
+| ff -40 C | 0.618 / 0.343 | 0.233 / 0.564 | 2.97 / 0.23 | 0.135 / 1.537 |
+| ff 27 C | 0.530 / 0.154 | 0.248 / 0.693 | 2.66 / 0.19 | 0.130 / 1.647 |
+| ff 125 C | 0.420 / - | 0.266 / - | 2.22 / - | 0.127 / - |
+
+We use the NMOS pair. A PMOS pair needs about 2.1 mm of width at L = 0.35 um for the same gm, because the lvt PMOS needs far lower current density for the same gm/ID, so its input capacitance is 1.5 to 1.8 pF and beta would collapse. Its drain margin is 5 mV at tt 125 C, and at ff 125 C the pair would need a VSG below 0 V, which is outside the table. The NMOS pair keeps at least 0.42 V of drain margin and 0.18 V on the tail at every point. Its weakness is the folding node, which sits on the slow lvt PMOS devices.
+
+## Devices
+
+The grid search of the table model gives unusable fold devices for the NMOS pair (a 4.6 mm PMOS cascode), because the short table has no body effect and its gain estimate runs about 6 dB low. The chosen polarity is therefore sized by a recipe in `lubeloop/sizing_ota.py`: a length, a finger width and a current density for each role, scaled by the budget currents. The densities were set with ngspice runs of the loop-gain bench at the nine points. The PMOS fold devices run at about 0.5 uA/um, because the lvt PMOS needs that to leave the 0.15 V output swing above 0.6 V with both devices saturated.
+
+| role | kind | L (um) | wf (um) | nf | W (um) | current (uA) |
+|---|---|---|---|---|---|---|
+| pair | nfet_01v8_lvt | 0.35 | 5.00 | 16 | 80.0 | 105 |
+| tail | nfet_01v8_lvt | 1.00 | 3.50 | 24 | 84.0 | 210 |
+| src | pfet_01v8_lvt | 1.50 | 5.00 | 96 | 480.0 | 240 |
+| fcas | pfet_01v8_lvt | 0.70 | 5.00 | 58 | 290.0 | 135 |
+| rcas | nfet_01v8_lvt | 0.50 | 3.30 | 8 | 26.4 | 135 |
+| sink | nfet_01v8_lvt | 1.00 | 2.17 | 12 | 26.0 | 65 |
+| cmfb | nfet_01v8_lvt | 1.00 | 2.17 | 12 | 26.0 | 65 |
+| b_ndiode | nfet_01v8_lvt | 1.50 | 0.80 | 1 | 0.8 | 10 |
+| b_nmir | nfet_01v8_lvt | 1.50 | 0.80 | 1 | 0.8 | 10 |
+| b_pcas | pfet_01v8_lvt | 0.70 | 5.00 | 7 | 35.0 | 10 |
+| b_psrc | pfet_01v8_lvt | 1.50 | 5.00 | 4 | 20.0 | 10 |
+| b_pdiode | pfet_01v8_lvt | 0.70 | 1.50 | 1 | 1.5 | 10 |
+| b_ncas | nfet_01v8_lvt | 0.50 | 2.00 | 1 | 2.0 | 10 |
+| b_nsink | nfet_01v8_lvt | 1.00 | 2.00 | 2 | 4.0 | 10 |
+
+The pair, sources, sinks and cmfb halves take multiples of four fingers so that each matched row is a whole A B B A pattern. `load_sizing()` checks the file's schema when a later step reads it.
+
+Note that the kit's models are binned on W, and at a bin edge some sizes fail in ngspice (for example W = 4 um at L = 1 um with nf = 2 gives a negative Pclm). The sizer and the extracted netlist instance one device per finger, so each finger must fall inside a bin.
+
+## Operating point and loop gain
+
+The DC operating point at the nine points (`design/ota_op.txt`) has the inputs at 0.9 V, 10 uA into ibias and an ideal bench loop from the output common mode to cmc. Every device of the signal path is saturated at every point. The least margins are 54 to 76 mV on the sinks and 63 to 90 mV on the folding sources. The supply current is 485 to 520 uA. Two bias devices are not saturated, mb_pcas by up to 59 mV at ff 125 C and mb_pdmir by up to 28 mV at ss -40 C, which moves the branch currents by a few percent and is listed as an open point.
+
+The loop-gain bench (`benches/loopgain.sp`, described in `doc/benches.md`) gives these figures. The schematic columns come from `python3 -m lubeloop.sizing_ota` (`design/ota_loopgain.txt`, one device per finger, no junction areas). The extracted columns come from `signoff run signoff/integrator.toml` on the Magic extraction of `build/gds/ota.gds`.
+
+| point | A0 dB schematic / extracted | UGF MHz schematic / extracted | PM deg schematic / extracted |
+|---|---|---|---|
+| tt -40 C | 50.9 / 50.9 | 165 / 120 | 76.9 / 68.5 |
+| tt 27 C | 50.6 / 50.6 | 144 / 104 | 74.9 / 67.1 |
+| tt 125 C | 48.3 / 48.3 | 117 / 84 | 74.3 / 67.8 |
+| ss -40 C | 50.8 / 50.7 | 162 / 117 | 77.7 / 69.0 |
+| ss 27 C | 50.8 / 50.8 | 141 / 102 | 75.6 / 67.5 |
+| ss 125 C | 49.0 / 48.9 | 116 / 83 | 74.7 / 67.9 |
+| ff -40 C | 50.6 / 50.6 | 167 / 122 | 76.2 / 68.1 |
+| ff 27 C | 50.1 / 50.2 | 145 / 105 | 74.2 / 66.7 |
+| ff 125 C | 47.4 / 47.5 | 119 / 86 | 73.9 / 67.7 |
+
+The extraction lowers the unity-gain frequency by about 28 %. About a third of that is junction capacitance of the wide PMOS fold devices (the xschem netlist, which carries the kit's drain and source areas, gives 106 MHz at ss 125 C in `signoff sim signoff/integrator.toml loopgain --schematic --corner ss`), and the rest is wiring. Magic finds 357 and 305 fF of wiring on the folding nodes and 106 and 90 fF on the outputs.
+
+## Layout
+
+`python3 -m lubeloop.layout.ota_layout` draws the cell from the sizing file with the primitives in `lubeloop/layout/`. Every matched group is one or more rows of fingers in a common-centroid order (A B B A, or A B C D D C B A for the sinks and cmfb halves), with a dummy finger at each end that is tied to its end column. Rows wider than 40 um are folded into several rows, each a whole number of periods of the pattern. Source and drain buses run in met2 over the diffusion where they fit, gate buses in met2 above each row, and every net has one met3 track in a channel on the right. The NMOS rows sit in a p-tap ring with a p-tap strip under each row, and the PMOS rows in one n-well with an n-tap ring and strips. The rows are stacked so that the return cascodes face the folding cascodes across the gap between the two regions. Every port is labelled on its met3 track.
+
+The cell is 57.7 by 222.7 um (12847 um2 in Magic's count), which is larger than the whole integrator's stretch target of 10000 um2. Most of it is the folding sources (960 um of PMOS at L = 1.5 um).
+
+## Open points
+
+These go to the joint sizer and the next layout pass.
+
+- The unity-gain frequency of the phase-2 loop is 83 MHz at ss 125 C after extraction. The OTA time constant of at most 1.0 ns needs 159 MHz, so the settling row of the integrator will fail with this sizing. The effective load is larger than the budget's 0.35 pF because of the PMOS junctions and the wiring above.
+- mb_pcas and mb_pdmir leave saturation at ff 125 C and ss -40 C.
+- The table model of the sizer has no body effect and estimates A0 about 6 dB low.
+- The cell area is over the integrator's stretch target.
+- The full tables (VSB axis, noise and nfet_03v3_nvt) and the joint search over noise, settling and current are a later issue.
