@@ -13,6 +13,7 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from lubeloop import ota
+from lubeloop.sizing_file import read_sizing
 from lubeloop.gmid import CORNERS, TEMPS, Table, TableRangeError
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -442,39 +443,8 @@ def best_design(polarity, table, budget=Budget()):
 
 def load_sizing(path):
     """Read design/ota.toml and check its schema; raises ValueError on any fault."""
-    path = Path(path)
-    try:
-        data = tomllib.loads(path.read_text())
-    except (OSError, tomllib.TOMLDecodeError) as error:
-        raise ValueError(f"{path}: {error}") from error
-    polarity = data.get("polarity")
-    if polarity not in ("nmos", "pmos"):
-        raise ValueError(f"{path}: polarity must be nmos or pmos, not {polarity!r}")
-    roles = data.get("role")
-    if not isinstance(roles, dict):
-        raise ValueError(f"{path}: no [role.*] tables")
-    unknown = sorted(set(roles) - set(ROLES))
-    if unknown:
-        raise ValueError(f"{path}: unknown roles {', '.join(unknown)}")
-    expected = {d.role: d.kind for d in ota.devices(polarity)}
-    for role in ROLES:
-        entry = roles.get(role)
-        if not isinstance(entry, dict):
-            raise ValueError(f"{path}: role {role} is missing")
-        for key, kind in (("kind", str), ("l", (int, float)), ("wf", (int, float)), ("nf", int)):
-            if not isinstance(entry.get(key), kind) or isinstance(entry.get(key), bool):
-                raise ValueError(f"{path}: role {role} has no valid {key}")
-        if entry["kind"] != expected[role]:
-            raise ValueError(f"{path}: role {role} is {entry['kind']}, the {polarity} OTA needs {expected[role]}")
-        if entry["l"] < L_MIN - 1e-9 or not _on_grid(entry["l"]):
-            raise ValueError(f"{path}: role {role} l = {entry['l']} must be at least {L_MIN} um on a {GRID} um grid")
-        if not WF_MIN - 1e-9 <= entry["wf"] <= WF_MAX + 1e-9 or not _on_grid(entry["wf"]):
-            raise ValueError(f"{path}: role {role} wf = {entry['wf']} must be {WF_MIN} to {WF_MAX} um on a {GRID} um grid")
-        if entry["nf"] < 1:
-            raise ValueError(f"{path}: role {role} nf = {entry['nf']} must be at least 1")
-        if role in EVEN_ROLES and entry["nf"] % 2:
-            raise ValueError(f"{path}: role {role} nf = {entry['nf']} must be even")
-    return data
+    read_sizing(path)
+    return tomllib.loads(Path(path).read_text())
 
 
 def _on_grid(value):

@@ -1,14 +1,13 @@
 """xschem schematic and symbol of the OTA, drawn from lubeloop.ota and a sizing file."""
 
 import argparse
-import math
 import os
 import re
 import sys
-import tomllib
 from pathlib import Path
 
 from lubeloop import ota
+from lubeloop.sizing_file import SizingError, read_sizing
 
 ROOT = Path(__file__).resolve().parent.parent
 SIZING = ROOT / "design" / "ota.toml"
@@ -16,7 +15,6 @@ PLACEHOLDER = ROOT / "design" / "ota.placeholder.toml"
 OUTPUT = ROOT / "xschem"
 VERSION = "xschem version=3.4.7 file_version=1.2"
 
-EVEN_ROLES = {"pair", "tail", "src", "fcas", "rcas", "sink", "cmfb"}
 PORT_KIND = {
     "inp": "ipin", "inn": "ipin", "cmc": "ipin", "ibias": "ipin",
     "outp": "opin", "outn": "opin", "cmb": "opin",
@@ -30,10 +28,6 @@ GROUPS = [
 ]
 
 
-class SizingError(ValueError):
-    pass
-
-
 def default_sizing():
     return SIZING if SIZING.exists() else PLACEHOLDER
 
@@ -42,70 +36,10 @@ def kit_symbols():
     return Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A" / "libs.tech" / "xschem"
 
 
-def on_grid(value, step=0.01):
-    return abs(value / step - round(value / step)) < 1e-6
-
-
 def number(value):
     return f"{round(value, 6):g}"
 
 
-# sizing file
-
-def read_sizing(path):
-    with open(path, "rb") as handle:
-        data = tomllib.load(handle)
-
-    polarity = data.get("polarity")
-    if polarity not in ("nmos", "pmos"):
-        raise SizingError(f"{path}: polarity must be nmos or pmos, not {polarity!r}")
-
-    tables = data.get("role")
-    if not isinstance(tables, dict):
-        raise SizingError(f"{path}: no [role.*] tables")
-
-    devices = ota.devices(polarity)
-    kinds = {}
-    for device in devices:
-        kinds.setdefault(device.role, device.kind)
-        if kinds[device.role] != device.kind:
-            raise SizingError(f"role {device.role} mixes {kinds[device.role]} and {device.kind}")
-
-    missing = sorted(set(kinds) - set(tables))
-    if missing:
-        raise SizingError(f"{path}: missing roles {', '.join(missing)}")
-    extra = sorted(set(tables) - set(kinds))
-    if extra:
-        raise SizingError(f"{path}: unknown roles {', '.join(extra)}")
-
-    sizes = {}
-    for role, kind in kinds.items():
-        table = tables[role]
-        where = f"{path}: role.{role}"
-        for key in ("kind", "l", "wf", "nf"):
-            if key not in table:
-                raise SizingError(f"{where} has no {key}")
-        if table["kind"] != kind:
-            raise SizingError(f"{where} is {table['kind']}, the OTA needs {kind}")
-
-        l, wf, nf = table["l"], table["wf"], table["nf"]
-        if isinstance(nf, bool) or not isinstance(nf, int) or nf < 1:
-            raise SizingError(f"{where}: nf must be a positive integer, not {nf!r}")
-        if role in EVEN_ROLES and nf % 2:
-            raise SizingError(f"{where}: nf must be even, not {nf}")
-        for key, value in (("l", l), ("wf", wf)):
-            if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
-                raise SizingError(f"{where}: {key} must be a number, not {value!r}")
-            if not on_grid(value):
-                raise SizingError(f"{where}: {key} = {value} is off the 0.01 um grid")
-        if not 0.5 <= wf <= 5.0:
-            raise SizingError(f"{where}: wf = {wf} um is outside 0.5 to 5 um")
-        if l < 0.35:
-            raise SizingError(f"{where}: l = {l} um is under 0.35 um")
-
-        sizes[role] = {"kind": kind, "l": float(l), "wf": float(wf), "nf": nf}
-
-    return polarity, sizes
 
 
 # kit symbols

@@ -86,7 +86,10 @@ def test_garbled_sizing_fails(tmp_path):
         kind = "nfet_01v8_lvt"
         l = 0.35
         """))
-    with pytest.raises(ValueError, match="incomplete"):
+    with pytest.raises(ValueError, match="polarity"):
+        ota_layout.build(path)
+    path.write_text(open(PLACEHOLDER).read().replace("wf = 5.0\n", "", 1))
+    with pytest.raises(ValueError, match="has no wf"):
         ota_layout.build(path)
 
 

@@ -2,12 +2,12 @@
 
 import argparse
 import sys
-import tomllib
 from pathlib import Path
 
 import klayout.db as kdb
 
 from .. import ota
+from ..sizing_file import read_sizing
 from .primitives import (Canvas, Finger, Row, draw_row, draw_tap_ring, draw_tap_strip,
                          route_channel, row_height)
 from .primitives import STRIP_GAP
@@ -24,17 +24,8 @@ MAX_ROW_WIDTH = 40.0
 
 
 def load_sizes(path):
-    data = tomllib.loads(Path(path).read_text())
-    roles = data.get("role")
-    if not isinstance(roles, dict):
-        raise ValueError(f"{path}: no [role.*] tables")
-    sizes = {}
-    for name, entry in roles.items():
-        try:
-            sizes[name] = (entry["kind"], float(entry["l"]), float(entry["wf"]), int(entry["nf"]))
-        except (KeyError, TypeError, ValueError) as error:
-            raise ValueError(f"{path}: role {name} is incomplete ({error})") from error
-    return data.get("polarity", "nmos"), sizes
+    polarity, sizes = read_sizing(path)
+    return polarity, {role: (e["kind"], e["l"], e["wf"], e["nf"]) for role, e in sizes.items()}
 
 
 def device_fingers(device, nf):
