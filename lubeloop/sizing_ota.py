@@ -13,7 +13,7 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from lubeloop import ota
-from lubeloop.sizing_file import read_sizing
+from lubeloop.sizing_file import EVEN_ROLES, WF_MAX, WF_MIN, read_sizing
 from lubeloop.gmid import CORNERS, TEMPS, Table, TableRangeError
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -26,8 +26,7 @@ COMMAND = "python3 -m lubeloop.sizing_ota"
 
 ROLES = ("pair", "tail", "src", "fcas", "rcas", "sink", "cmfb",
          "b_ndiode", "b_nmir", "b_pcas", "b_psrc", "b_pdiode", "b_ncas", "b_nsink")
-EVEN_ROLES = ("pair", "tail", "src", "fcas", "rcas", "sink", "cmfb")
-WF_MIN, WF_MAX, GRID, L_MIN = 0.5, 5.0, 0.01, 0.35
+GRID = 0.01
 POINTS = [(c, t) for c in CORNERS for t in TEMPS]
 DESIGN_POINT = ("ss", 125)
 
@@ -445,10 +444,6 @@ def load_sizing(path):
     """Read design/ota.toml and check its schema; raises ValueError on any fault."""
     read_sizing(path)
     return tomllib.loads(Path(path).read_text())
-
-
-def _on_grid(value):
-    return abs(value / GRID - round(value / GRID)) < 1e-6
 
 
 def write_sizing(path, polarity, roles, budget, reason):
