@@ -21,7 +21,7 @@ First review
      - With Ci equal to Cs, the first integrator peaks at about 75.5 mV (hand bound 77 mV), because it only carries shaped quantization noise. Scaling that peak to 0.225 V takes Cs/Ci near 2.98, so beta drops from the assumed 0.43 to about 0.2, and the original loads would need about 1000 uA to settle.
      - serious
      - Cs/Ci comes from the loop before sizing. The load is cut to about 0.2 pF per side, and the budget is redone at ss 125 C with the supply row marked at risk.
-     - A requirements test that Cs/Ci of the design case is within 5 % of 2.98 and that the unit-gain peak stays under the hand bound, plus the sizer's supply prediction at all nine points. Not covered yet: the requirements step and the joint sizer are later issues.
+     - A requirements test that Cs/Ci of the design case is within 5 % of 2.98 and that the unit-gain peak stays under the hand bound, plus the sizer's supply prediction at all nine points. Partly: ``tests/test_loop.py`` checks both on the scaled behavioural loop (Cs/Ci = 2.991, peak 75.2 mV against 77.0 mV), and ``design/requirements.toml`` carries the ratio to the sizer. The supply prediction comes with the joint sizer.
    * - R2
      - One reference pair drives the whole of Cs. A sample at u = 0 then steps the output by 1.76 V, far outside the range, so the fit cannot measure charge transfer where the loop actually works.
      - serious
@@ -31,7 +31,7 @@ First review
      - The OTA noise budget counted only the input pair and divided by beta. With the sinks and sources included NF is about 3, and because the charge is kept every cycle, beta belongs in the numerator.
      - serious
      - The input-referred OTA noise is taken as 2kT gamma NF beta/(C_Leff OSR), both in the sizer and in the hand check.
-     - A unit test of the expression against a hand value at one point, and the noise bench against its transient-noise check at tt 27 C. Not covered yet: the expression comes with the sizer, and the bench with the noise issue (``unbuilt:bench:noise_trnoise`` on ``signoff/pending``).
+     - A unit test of the expression against a hand value at one point, and the noise bench against its transient-noise check at tt 27 C. Partly: ``lubeloop.requirements`` sizes Cs with the expression, and ``tests/test_requirements.py`` checks it against 30.49 uVrms worked by hand for gamma 0.73, NF 3, beta 0.21, 0.34 pF and 125 C. The bench comes with the noise issue (``unbuilt:bench:noise_trnoise`` on ``signoff/pending``).
    * - R4
      - The settling window had no room for the non-overlap, the phi2d skew and the two switches in series with Cs (about 1.8 ns of RC with 5/0.35 um switches), so the error came out near 0.86 %. Reading the output "after 7.8125 ns" would also fall after phi2 has opened.
      - serious
@@ -84,7 +84,7 @@ A second review of the plan (issue 6) added three cases. They change benches and
    * - C1
      - The SNDR test tone sits near the band edge, so its distortion is invisible. At 1.9 MHz both HD2 and HD3 land out of band, and a third harmonic at -50 dBc from native-switch leakage at ff 125 C would still pass a noise-limited 74 dB result.
      - The SNDR bench also runs the 40 mismatch runs with a coherent -2.5 dBFS tone below fB/5 (about 0.39 MHz), and it reports the worse of the two tones.
-     - Not built yet. The SNDR bench is a later issue, and the row is open on ``signoff/pending`` under ``integrator:spec:sndr*``.
+     - Partly: the behavioural loop runs the 40 mismatch runs at 1.950 MHz and 0.390 MHz and the requirements step takes the worse tone (``lubeloop loop`` prints both). The SNDR bench with the fitted integrator is a later issue, and the row is open on ``signoff/pending`` under ``integrator:spec:sndr*``.
    * - C2
      - No bench loads the outputs with the next stage, so settling can pass on an unloaded output.
      - The integrator outputs carry a stated external load of 0.15 pF per side (0.1 pF for the next stage's sampling capacitor and 0.05 pF for the quantizer feedforward path). With the block's own CMFB capacitor of 0.05 pF this is the budget's 0.2 pF per side, and the OTA's own junctions and wiring come on top. The sizer and the loopgain, settle and fit benches connect it.
@@ -92,7 +92,7 @@ A second review of the plan (issue 6) added three cases. They change benches and
    * - C3
      - The clocks leave only the 0.25 ns non-overlap between phi1 falling and phi2 rising, which is the time the quantizer and the DWA logic have to produce the DAC code.
      - The port timing lets phi1 fall early, so that a decision time of 2 ns is left before phi2 rises. phi2 keeps its length (half the period less the non-overlap), and phase 1 gives up the time.
-     - Not built yet. The clocked benches come with the integrator, and their rows are open on ``signoff/pending`` (``integrator:spec:settling*`` and the other spec rows of the integrator).
+     - Partly: ``design/requirements.toml`` carries the port timing, and the requirements step takes the length of phi2 from it for the slew rate. The clocked benches come with the integrator, and their rows are open on ``signoff/pending`` (``integrator:spec:settling*`` and the other spec rows of the integrator).
 
 Port timing for C3
 ~~~~~~~~~~~~~~~~~~

@@ -58,3 +58,26 @@ def test_bad_input_prints_nothing(arguments):
     assert result.returncode == 2
     assert result.stdout == ""
     assert "error" in result.stderr
+
+
+def run_loop(*arguments):
+    return subprocess.run([sys.executable, "-m", "lubeloop.cli", "loop", *arguments],
+                          capture_output=True, text=True, timeout=300,
+                          env={**__import__("os").environ, "OMP_NUM_THREADS": "1"})
+
+
+def test_loop_design_case_two_runs():
+    result = run_loop("--runs", "2")
+    assert result.returncode == 0, result.stderr
+    text = result.stdout
+    assert "Cs/Ci = 2.99" in text
+    assert "tone 1.9502 MHz: worst SNDR" in text and "tone 0.3896 MHz: worst SNDR" in text
+    assert "0 runs overloaded, 0 left the bound" in text
+
+
+@pytest.mark.parametrize("arguments", [("--requirements", "missing/requirements.toml"),
+                                       ("--runs", "0"), ("--noise-uvrms", "-1")])
+def test_loop_bad_input_exits_2_with_nothing_on_stdout(arguments):
+    result = run_loop(*arguments)
+    assert result.returncode == 2
+    assert result.stdout == ""

@@ -1,0 +1,164 @@
+import math
+
+import pytest
+
+from lubeloop import loop as lp
+from lubeloop import requirements as rq
+
+REPO_FILE = rq.OUTPUT
+
+
+# noise expressions of design review R3
+
+def test_ota_noise_by_hand():
+    # 2 k T = 2 x 1.380649e-23 x 398.15 = 1.09941e-20; x 0.73 x 3 x 0.21 = 5.05619e-21;
+    # over 0.34 pF x 16 = 5.44e-12 gives 9.29447e-10 V^2, so 30.49 uVrms (the plan's 31)
+    value = rq.ota_noise(0.73, 3.0, 0.21, 0.34e-12, 16, 125.0)
+    assert value == pytest.approx(30.487e-6, abs=0.005e-6)
+
+
+def test_ktc_noise_by_hand():
+    # 4 k T / (0.623 pF x 16) at 125 C = 2.2059e-9 V^2, 46.97 uVrms (the plan's 47 for 0.7 pF at cap low)
+    assert rq.ktc_noise(0.623e-12, 16, 125.0) == pytest.approx(46.967e-6, abs=0.005e-6)
+
+
+def test_ota_noise_grows_with_beta_and_falls_with_load():
+    base = rq.ota_noise(0.73, 3.0, 0.21, 0.34e-12, 16, 125.0)
+    assert rq.ota_noise(0.73, 3.0, 0.42, 0.34e-12, 16, 125.0) == pytest.approx(base * math.sqrt(2))
+    assert rq.ota_noise(0.73, 3.0, 0.21, 0.68e-12, 16, 125.0) == pytest.approx(base / math.sqrt(2))
+
+
+@pytest.mark.parametrize("args", [(0.73, 3.0, 1.0001, 0.34e-12, 16, 125.0),
+                                  (0.73, 3.0, 0.21, 0.0, 16, 125.0),
+                                  (0.73, -3.0, 0.21, 0.34e-12, 16, 125.0),
+                                  (0.73, 3.0, 0.21, 0.34e-12, 16, -273.16)])
+def test_ota_noise_refuses_values_just_past_their_limits(args):
+    with pytest.raises((rq.RequirementsError, ValueError)):
+        rq.ota_noise(*args)
+
+
+def test_ota_noise_takes_beta_of_one():
+    assert rq.ota_noise(0.73, 3.0, 1.0, 0.34e-12, 16, 125.0) > 0
+
+
+# Cs from the noise row
+
+def test_cs_is_the_least_unit_that_meets_the_target():
+    width, parts = rq.size_cs(2.98, 16, 60.0)
+    target = 60e-6 / 1.1
+    assert parts["total"] <= target
+    smaller = rq.noise_budget(31 * lp.mim_capacitance(width - rq.WIDTH_GRID, "low"), 2.98, 16)
+    assert smaller["total"] > target
+    # the plan's first budget: 0.7 to 0.8 pF per side
+    assert 0.7e-12 <= 31 * lp.mim_capacitance(width) <= 0.8e-12
+
+
+def test_cs_refuses_a_target_below_the_flicker_allowance():
+    with pytest.raises(rq.RequirementsError):
+        rq.size_cs(2.98, 16, 10.9)
+
+
+# limits of the specification
+
+def test_limits_read_from_the_locked_copy():
+    limits = rq.read_limits()
+    assert limits == {"dc_gain_db": 45.0, "settling_pct": 0.5, "range_vpp": 0.6,
+                      "noise_uvrms": 60.0, "sndr_db": 70.0}
+
+
+def test_limits_missing_file_fails(tmp_path):
+    with pytest.raises(rq.RequirementsError):
+        rq.read_limits(tmp_path / "none.toml")
+
+
+def test_limits_garbled_file_fails(tmp_path):
+    path = tmp_path / "limits.toml"
+    path.write_text("[[spec]\nname = 'sndr'\n")
+    with pytest.raises(rq.RequirementsError):
+        rq.read_limits(path)
+
+
+def test_limits_without_a_row_fail(tmp_path):
+    path = tmp_path / "limits.toml"
+    text = rq.LIMITS.read_text().replace('name = "sndr"', 'name = "sndr_gone"')
+    path.write_text(text)
+    with pytest.raises(rq.RequirementsError, match="sndr"):
+        rq.read_limits(path)
+
+
+# picking the need from a sweep
+
+def test_boundary_from_the_easy_end_down():
+    # gains from low (hard for the loop) to high (easy); 20 dB fails, so 30 is the least
+    assert rq.boundary([10, 20, 30, 40], [60, 71, 74, 75], 73, harder_first=False) == 30
+
+
+def test_boundary_from_the_hard_end_up():
+    # settling errors from small (easy) to large (hard), harder_first=True walks from the small end
+    assert rq.boundary([0.001, 0.01, 0.1, 0.3], [75, 74, 73.5, 60], 73, harder_first=True) == 0.1
+
+
+def test_boundary_stops_at_the_first_miss_even_if_a_harder_value_passes():
+    assert rq.boundary([10, 20, 30, 40], [74, 72, 74, 75], 73, harder_first=False) == 30
+
+
+def test_boundary_counts_a_diverged_run_as_a_miss():
+    assert rq.boundary([10, 20, 30], [74, math.nan, 75], 73, harder_first=False) == 30
+
+
+def test_boundary_just_at_and_just_below_the_target():
+    assert rq.boundary([10, 20], [73.0, 73.0], 73, harder_first=False) == 10
+    assert rq.boundary([10, 20], [72.999, 73.0], 73, harder_first=False) == 20
+
+
+def test_boundary_none_when_the_easiest_misses():
+    assert rq.boundary([10, 20], [60, 72], 73, harder_first=False) is None
+
+
+def test_vsat_for_range_is_3db_down_at_the_range_edge():
+    vsat = rq.vsat_for_range(0.6, 0.6)
+    edge = 0.3 / 0.6
+    assert 1 - (edge / vsat) ** 2 == pytest.approx(10 ** (-3 / 20))
+
+
+# the requirements file
+
+def test_committed_requirements_load():
+    data = rq.load(REPO_FILE)
+    assert data["scaling"]["cs_over_ci"] == pytest.approx(2.98, rel=0.05)
+    assert data["scaling"]["unit_gain_peak_mv"] < data["scaling"]["unit_gain_bound_mv"]
+    assert data["noise"]["total_uvrms"] <= data["noise"]["limit_uvrms"] / 1.1
+
+
+def test_committed_requirements_say_they_are_generated():
+    assert REPO_FILE.read_text().startswith("# Generated by lubeloop.requirements")
+
+
+def test_garbled_requirements_fail(tmp_path):
+    path = tmp_path / "requirements.toml"
+    path.write_text(REPO_FILE.read_text().replace("[noise]", "[noise"))
+    with pytest.raises(rq.RequirementsError):
+        rq.load(path)
+
+
+def test_requirements_without_a_key_fail(tmp_path):
+    path = tmp_path / "requirements.toml"
+    text = "\n".join(line for line in REPO_FILE.read_text().splitlines()
+                     if not line.startswith("dc_gain_db"))
+    path.write_text(text)
+    with pytest.raises(rq.RequirementsError, match="dc_gain_db"):
+        rq.load(path)
+
+
+def test_requirements_with_a_word_for_a_number_fail(tmp_path):
+    path = tmp_path / "requirements.toml"
+    lines = [('cs_pf = "big"' if line.startswith("cs_pf") else line)
+             for line in REPO_FILE.read_text().splitlines()]
+    path.write_text("\n".join(lines))
+    with pytest.raises(rq.RequirementsError, match="cs_pf"):
+        rq.load(path)
+
+
+def test_missing_requirements_fail(tmp_path):
+    with pytest.raises(rq.RequirementsError):
+        rq.load(tmp_path / "none.toml")

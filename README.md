@@ -12,6 +12,8 @@ lubeloop ntf --order 3 --osr 16 --bits 5
 
 `doc/ntf.md` describes both loop models and how their coefficients compare with the paper's tables.
 
+The behavioural loop (`lubeloop/loop.py`) runs either structure in numpy with 40 capacitor-mismatch runs as rows of one array, a 31-unit DAC with data-weighted averaging and a model of the first integrator (gain, saturation, settling, slewing, charge transfer and noise). `lubeloop loop` prints the worst SNDR of the design case at both test tones. `make requirements` derives from it what the first integrator must achieve (Cs/Ci, Cs from the noise row, and the DC gain, settling error, range and slew rate the loop needs) and writes `design/requirements.toml`, which the sizing reads. `make robustness` reruns the paper's comparison of the two structures under coefficient errors, and `make loop-benchmark` times the loop. `doc/loop.md` and `doc/robustness.md` give the results.
+
 The first cell we build is the OTA (cell `ota`), a fully differential folded cascode with a common-mode control port for the switched-capacitor common-mode feedback of the integrator. Its input-pair polarity is picked by the sizer from all nine corner and temperature points. The integrator that instantiates it comes in a later issue.
 
 ## Tools
@@ -29,7 +31,7 @@ The sky130A kit is read from `$PDK_ROOT` (default `/opt/pdk`). The Python packag
 
 `signoff run signoff/integrator.toml` ends with a verdict line. Only a last line of `SIGNOFF PASS` means the block is signed off. `SIGNOFF OPEN` means that everything that failed is listed on `signoff/pending`, so CI passes but the block is not signed off. `SIGNOFF FAIL` exits with status 1.
 
-We do not use the `deltasigma` package. Version 0.2.2 installs on Python 3.11 but does not import with any numpy that installs there (`np.float` is gone), so our own sympy and numpy code does its job.
+We do not use the `deltasigma` package in the tool. Version 0.2.2 does not import beside the numpy of our venv (`np.float` is gone), so our own sympy and numpy code does its job. The loop benchmark alone installs it in a venv of its own under `build/` with older numpy and scipy, to time its simulateDSM against our loop.
 
 ## Getting started
 
@@ -51,7 +53,7 @@ The unit tests alone:
 python3 -m venv .venv && .venv/bin/pip install -e '.[test]' && .venv/bin/python -m pytest -q
 ```
 
-`.ci/run` writes the sign-off output to `build/signoff.out` and prints `signoff/pending` after it. It fails when pytest runs no test, when a tool is missing from PATH, or when the last line of the sign-off is neither `SIGNOFF PASS` nor `SIGNOFF OPEN`. Sign-off runs on two cores by default (`JOBS=4 bash .ci/run` changes that).
+Before the sign-off, `.ci/run` also checks that `design/requirements.toml` is what the loop gives (`make requirements-check`), and prints the robustness study and the loop benchmark. `.ci/run` writes the sign-off output to `build/signoff.out` and prints `signoff/pending` after it. It fails when pytest runs no test, when a tool is missing from PATH, or when the last line of the sign-off is neither `SIGNOFF PASS` nor `SIGNOFF OPEN`. Sign-off runs on two cores by default (`JOBS=4 bash .ci/run` changes that).
 
 ## Locked limits
 
