@@ -302,6 +302,18 @@ class Result:
                             "or do not converge")
 
 
+def quantize(y, units):
+    """Level index 0 .. units of the quantizer input; beyond the end levels it stays there."""
+    code = np.rint(np.asarray(y, dtype=float) * (units / 2) + units / 2)
+    np.clip(code, 0, units, out=code)
+    return np.nan_to_num(code).astype(np.int64)
+
+
+def overloaded(y, units):
+    """True where the quantizer input lies more than half an LSB past an end level, or is not a number."""
+    return ~(np.abs(y) <= 1 + 1 / units)
+
+
 def _stage(model, ratio):
     """Update of one integrator for every run: static charge balance, then settling and slewing.
 
@@ -439,8 +451,6 @@ def simulate(loop, runs, record=RECORD, warmup=WARMUP, seed=7, bound=None):
     beyond = np.zeros((rows, loop.order), dtype=np.int64)
     peaks = np.zeros((rows, loop.order))
     misses = np.zeros(rows, dtype=np.int64)
-    limit = 1 + 1 / top
-    half = top / 2
     rng = np.random.default_rng(seed)
     phase = 2 * np.pi * runs.tone / record
     states = np.empty((BLOCK, loop.order, rows))
@@ -478,9 +488,7 @@ def simulate(loop, runs, record=RECORD, warmup=WARMUP, seed=7, bound=None):
                 for c, source in quantizer:
                     y = y + c * (u if source == "u" else x[source])
                 inputs_q[i] = y
-                code = np.rint(y * half + half)
-                np.clip(code, 0, top, out=code)
-                code = np.nan_to_num(code).astype(np.int64)
+                code = quantize(y, top)
                 block_codes[i] = code
 
                 # DWA starts each code where the last one ended; without it every code starts at unit 0
@@ -502,7 +510,7 @@ def simulate(loop, runs, record=RECORD, warmup=WARMUP, seed=7, bound=None):
                 kept = slice(first_kept, steps)
                 where = slice(start + first_kept - warmup, start + steps - warmup)
                 codes[where] = block_codes[kept]
-                overloads += np.sum(~(np.abs(inputs_q[kept]) <= limit), axis=0)
+                overloads += np.sum(overloaded(inputs_q[kept], top), axis=0)
                 block_peak = np.max(np.where(np.isnan(size[kept]), np.inf, size[kept]), axis=0).T
                 np.maximum(peaks, block_peak, out=peaks)
     levels = (2 * codes.astype(float) - top) / top

@@ -349,3 +349,13 @@ def test_mim_missing_kit_fails(tmp_path):
     lp.mim_kit.cache_clear()
     with pytest.raises(lp.LoopError):
         lp.mim_sigma(1.0, str(tmp_path / "nokit"))
+
+
+# quantizer
+
+def test_quantizer_levels_and_overload_just_inside_and_past():
+    edge = 1 + 1 / 31
+    y = np.array([-1.0, -29 / 31, 0.01, 1.0, edge * 0.9999, edge * 1.0001, -edge * 1.0001, np.nan])
+    assert list(lp.quantize(y[:4], 31)) == [0, 1, 16, 31]
+    assert list(lp.overloaded(y, 31)) == [False, False, False, False, False, True, True, True]
+    assert list(lp.quantize(y[4:7], 31)) == [31, 31, 0]

@@ -59,12 +59,12 @@ The loop itself asks little of the first integrator's gain and settling, because
 
 `make loop-benchmark` runs `benches/loop_benchmark.py`. It times the design case with 40 mismatch runs at once and with a single run, in the same process, and deltasigma's simulateDSM on the same NTF and tone. deltasigma 0.2.2 does not import beside the numpy of our venv, so the make target installs it in a venv of its own with numpy < 2, scipy < 1.12 and matplotlib < 3.8, and the child half of the script puts back five names that numpy and Python have since removed (np.float, np.int, np.complex, fractions.gcd and collections.Iterable). When that install fails the script says so and times our loop alone.
 
-On the work machine, with two other loop jobs running beside it:
+From the clean-clone CI run of commit 6b2d48d on the 8-core work machine (`.ci/run`, the benchmark after the requirements check and the robustness study had finished):
 
 | loop | seconds for 66048 steps | samples per second |
 |---|---|---|
-| ours, 40 runs at once | 3.20 | 825 000 |
-| ours, one run | 3.48 | 19 000 |
-| deltasigma 0.2.2 simulateDSM, its plain Python backend (its CBLAS and SciPy BLAS backends did not build) | 3.07 | 21 500 |
+| ours, 40 runs at once | 2.87 | 922 000 |
+| ours, one run | 2.68 | 24 700 |
+| deltasigma 0.2.2 simulateDSM, its plain Python backend (its CBLAS and SciPy BLAS backends did not build) | 2.03 | 32 600 |
 
-One step of 40 runs costs about what one step of a single run does, so the mismatch runs are almost free, while deltasigma's loop of one run is about as fast as ours.
+One step of 40 runs costs about what one step of a single run does, so the mismatch runs come almost free. For a single run deltasigma's loop is about 1.3 times faster than ours, which spends its time in the per-step numpy calls that the rows share.
