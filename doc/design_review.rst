@@ -31,7 +31,7 @@ First review
      - The OTA noise budget counted only the input pair and divided by beta. With the sinks and sources included NF is about 3, and because the charge is kept every cycle, beta belongs in the numerator.
      - serious
      - The input-referred OTA noise is taken as 2kT gamma NF beta/(C_Leff OSR), both in the sizer and in the hand check.
-     - A unit test of the expression against a hand value at one point, and the noise bench against its transient-noise check at tt 27 C. Partly: ``lubeloop.requirements`` sizes Cs with the expression, and ``tests/test_requirements.py`` checks it against 30.49 uVrms worked by hand for gamma 0.73, NF 3, beta 0.21, 0.34 pF and 125 C. The bench comes with the noise issue (``unbuilt:bench:noise_trnoise`` on ``signoff/pending``).
+     - A unit test of the expression against a hand value at one point, and the noise bench against its transient-noise check at tt 27 C. Partly: ``lubeloop.requirements`` sizes Cs with the expression and ``lubeloop.corners`` predicts the noise row with it, and ``tests/test_requirements.py`` checks it against 30.49 uVrms worked by hand for gamma 0.73, NF 3, beta 0.21, 0.34 pF and 125 C. The bench comes with the noise issue (``unbuilt:bench:noise_trnoise`` on ``signoff/pending``).
    * - R4
      - The settling window had no room for the non-overlap, the phi2d skew and the two switches in series with Cs (about 1.8 ns of RC with 5/0.35 um switches), so the error came out near 0.86 %. Reading the output "after 7.8125 ns" would also fall after phi2 has opened.
      - serious
@@ -51,7 +51,7 @@ First review
      - With W and L swapped in the table lookup, the input device (hundreds of um wide) is looked up at an L far outside the table. A sizer rerun then exits with a range error, which signoff counts as no catch.
      - serious
      - The fault is a command fault on the corner check. The corner check reports any out-of-table lookup or missing row as a failed row with its reason and never crashes.
-     - The fault entry itself, and a unit test of the corner check on an out-of-range design. Not covered yet: both come with the gm/ID tables and the sizer (``unbuilt:fault:swapped_wl``).
+     - The fault entry itself, and a unit test of the corner check on an out-of-range design. Partly: ``tests/test_corners.py`` checks that a lookup outside the tables is a failed row naming the device, point and axis, and that the planted fault (``tests/faults/swapped_wl.patch``) turns all nine rows into such failures. The ``[[fault]]`` entry waits for a sizing that passes the corner check (``unbuilt:fault:swapped_wl``).
    * - R8
      - With Cs halved in the layout, signoff keeps only nets labelled in the top cell. The Cs plate nets had no label, so the noise script would not find Cs and the fault would go uncaught.
      - serious

@@ -3,7 +3,12 @@
 .PHONY: gmid-table design
 
 gmid-table:
-	$(PYTHON) -m lubeloop.gmid
+	$(PYTHON) -m lubeloop.gmid --workers 2
 
 design:
 	$(PYTHON) -m lubeloop.sizing_ota
+
+# The corner check exits 1 when a row fails, which the committed sizing does; 2 is an error.
+.PHONY: corners
+corners:
+	$(PYTHON) -m lubeloop.corners design/ota.toml --report design/ota_corners.txt; test $$? -le 1

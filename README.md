@@ -14,6 +14,8 @@ lubeloop ntf --order 3 --osr 16 --bits 5
 
 The behavioural loop (`lubeloop/loop.py`) runs either structure in numpy with 40 capacitor-mismatch runs as rows of one array, a 31-unit DAC with data-weighted averaging and a model of the first integrator (gain, saturation, settling, slewing, charge transfer and noise). `lubeloop loop` prints the worst SNDR of the design case at both test tones. `make requirements` derives from it what the first integrator must achieve (Cs/Ci, Cs from the noise row, and the DC gain, settling error, range and slew rate the loop needs) and writes `design/requirements.toml`, which the sizing reads. `make robustness` reruns the paper's comparison of the two structures under coefficient errors, and `make loop-benchmark` times the loop. `doc/loop.md` and `doc/robustness.md` give the results.
 
+The devices are modelled by gm/ID tables of nfet_01v8_lvt, pfet_01v8_lvt and nfet_03v3_nvt at every corner and temperature, swept in ngspice with body effect and noise (`make gmid-table`, `tables/README.md`). The corner check, `python3 -m lubeloop.corners design/ota.toml`, predicts from them every row the OTA must hold in the integrator at the nine points and names the reason of each failure (`doc/ota.md`).
+
 The first cell we build is the OTA (cell `ota`), a fully differential folded cascode with a common-mode control port for the switched-capacitor common-mode feedback of the integrator. Its input-pair polarity is picked by the sizer from all nine corner and temperature points. The integrator that instantiates it comes in a later issue.
 
 ## Tools
