@@ -44,7 +44,7 @@ DEVICES = {
 }
 CORNERS = ("tt", "ss", "ff")
 TEMPS = (-40, 27, 125)
-VDS = (0.05, 0.1, 0.15, 0.2, 0.3, 0.45, 0.6, 0.9, 1.2)
+VDS = (0.05, 0.1, 0.15, 0.2, 0.25, 0.3, 0.35, 0.45, 0.6, 0.9, 1.2)
 VSB = (0.0, 0.45)
 VGS_STEP = 0.025
 VGS_MAX = 1.2
@@ -445,7 +445,7 @@ class Table:
 
         Raises TableRangeError, naming the device, point and axis, for anything outside the
         table. Between swept lengths the values are interpolated in log L, and between VDS
-        and VSB slices linearly, at equal gm/ID (or ID/W, or VGS)."""
+        and VSB slices linearly (gds geometrically), at equal gm/ID (or ID/W, or VGS)."""
         given = [(k, v) for k, v in (("gm_id", gm_id), ("id_w", id_w), ("vgs", vgs)) if v is not None]
         if len(given) != 1:
             raise ValueError("give exactly one of gm_id, id_w and vgs")
@@ -469,6 +469,9 @@ class Table:
                                     key, value, where))]
         total = sum(w for w, _ in parts)
         out = {f: sum(w * p[f] for w, p in parts) / total for f in parts[0][1]}
+        # gds falls steeply with VDS near the knee, where a straight line between slices reads high
+        if all(p["gds"] > 0 for _, p in parts):
+            out["gds"] = math.exp(sum(w * math.log(p["gds"]) for w, p in parts) / total)
         for field in ("cgg", "cgs", "cgd", "cdd", "css"):
             out[field] *= 1e-15
         out["gm_id"] = out["gm"] / out["id"]

@@ -194,8 +194,6 @@ def schematic_check(table):
     return {point: corners.predict(polarity, sizes, net, table, *point) for point in POINT_COLUMN}
 
 
-@pytest.mark.xfail(strict=True, reason="the tables read A0 low: 47.2 against 50.6 dB at tt 27 C and 46.1 "
-                   "against 49.0 dB at ss 125 C")
 @pytest.mark.parametrize("point", list(POINT_COLUMN))
 def test_a0_against_the_schematic_loopgain(schematic_check, point):
     simulated = _sim_table(ROOT / "design" / "ota_loopgain.txt")["A0 dB"][POINT_COLUMN[point]]
@@ -208,8 +206,8 @@ def test_ugf_against_the_schematic_loopgain(schematic_check, point):
     assert schematic_check[point]["fc2_mhz"] == pytest.approx(simulated, rel=0.2)
 
 
-@pytest.mark.xfail(strict=True, reason="m_cmfb reads 31 to 32 mV low (the CMFB sets its gate in the circuit, "
-                   "the check gives it the design current), mb_pdiode 56 to 57 mV high and mb_pmir 46 mV high "
+@pytest.mark.xfail(strict=True, reason="m_cmfb reads 31 mV low (the CMFB sets its gate in the circuit, the "
+                   "check gives it the design current), mb_pdiode 56 to 57 mV high and mb_pmir 46 mV high "
                    "at ss 125 C")
 @pytest.mark.parametrize("point", list(POINT_COLUMN))
 def test_margins_against_the_schematic_op(schematic_check, point):
@@ -232,7 +230,7 @@ def test_supply_against_the_schematic_op(schematic_check, point):
 # the swapped W and L fault
 
 @pytest.mark.xfail(strict=True, reason="no sizing found that passes every row: the nearest case misses "
-                   "the swing at tt and ff 125 C and mb_pcas at ff 125 C (-3 mV)")
+                   "the swing at tt and ff 125 C and mb_pcas at ff 125 C (-4 mV)")
 def test_near_case_passes():
     result = run(NEAR, "--wiring", NO_WIRING)
     assert result.returncode == 0, result.stdout

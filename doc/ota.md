@@ -102,7 +102,7 @@ These go to the joint sizer and the next layout pass.
 
 - The unity-gain frequency of the phase-2 loop is 83 MHz at ss 125 C after extraction. The OTA time constant of at most 1.0 ns needs 159 MHz, so the settling row of the integrator will fail with this sizing. The effective load is larger than the budget's 0.35 pF because of the PMOS junctions and the wiring above.
 - mb_pcas and mb_pdmir leave saturation at ff 125 C and ss -40 C.
-- The corner check (below) has the body effect but still reads A0 about 3 dB low against the schematic.
+- The corner check (below) has the body effect but still reads A0 1.4 to 1.9 dB low against the schematic.
 - The cell area is over the integrator's stretch target.
 - The joint search over noise, settling and current is a later issue.
 
@@ -110,16 +110,16 @@ These go to the joint sizer and the next layout pass.
 
 `python3 -m lubeloop.corners design/ota.toml` predicts from the gm/ID tables alone, at all nine points, every row the OTA must hold in the integrator, and writes one line per point with the reason of each failure (`make corners` writes `design/ota_corners.txt`). It solves the node levels of the bias network and of the signal path with the body effect of every stacked device, then takes A0 from the two cascoded output resistances, beta and the effective load in both phases, the crossover and margin of the phase-2 and hold loops as two-pole loops (the output and the folding node), the noise of the plan's expression with the tables' gamma of every current source, and the supply current. The network comes from `design/requirements.toml` with 0.15 pF outside and 0.05 pF of Cc on each output. The wiring comes from `design/ota_wiring.toml`, which holds what Magic found on the first OTA (357 fF on a folding node and 106 fF on an output). A lookup outside the tables is a failed row that names the device, the point and the axis.
 
-The committed sizing fails at all nine points. At ss 125 C it predicts, with the extracted wiring, a phase-2 crossover of 89 MHz at 72.2 degrees, A0 of 46.1 dB, a hold loop at 247 MHz with 46.7 degrees, a folding pole at 256 MHz, 53.9 uVrms of noise and 520 uA. The sign-off run of the extracted cell gives 83 MHz at 67.9 degrees and a hold loop at 206 MHz with 41.1 degrees, so the check is about 7 % fast on the crossover and 4 to 6 degrees generous on both margins there. Both say that the speed rows miss by a wide margin. The check also finds mb_pdmir out of saturation at every ss point and mb_pcas at ff 125 C, as the .op runs of the schematic do.
+The committed sizing fails at all nine points. At ss 125 C it predicts, with the extracted wiring, a phase-2 crossover of 89 MHz at 72.1 degrees, A0 of 47.1 dB, a hold loop at 247 MHz with 46.6 degrees, a folding pole at 257 MHz, 53.9 uVrms of noise and 520 uA. The sign-off run of the extracted cell gives 83 MHz at 67.9 degrees and a hold loop at 206 MHz with 41.1 degrees, so the check is about 7 % fast on the crossover and 4 to 6 degrees generous on both margins there. Both say that the speed rows miss by a wide margin. The check also finds mb_pdmir out of saturation at every ss point and mb_pcas at ff 125 C, as the .op runs of the schematic do.
 
 Against the schematic's .op and loopgain runs (`design/ota_op.txt`, `design/ota_loopgain.txt`, the bench's network and no wiring), in `tests/test_corners.py`:
 
 | figure | tt 27 C, check / simulation | ss 125 C, check / simulation | allowed |
 |---|---|---|---|
-| A0 | 47.2 / 50.6 dB | 46.1 / 49.0 dB | 2 dB, missed |
-| phase-2 crossover | 135 / 144 MHz | 107 / 116 MHz | 20 % |
-| phase-2 margin | 75.4 / 74.9 degrees | 75.2 / 74.7 degrees | |
+| A0 | 49.2 / 50.6 dB | 47.1 / 49.0 dB | 2 dB |
+| phase-2 crossover | 136 / 144 MHz | 108 / 116 MHz | 20 % |
+| phase-2 margin | 75.3 / 74.9 degrees | 75.1 / 74.7 degrees | |
 | supply | 520 / 502 uA | 520 / 505 uA | 5 % |
 | worst VDS margin difference | mb_pdiode 56 mV, m_cmfb 31 mV | mb_pdiode 57 mV, mb_pmir 46 mV, m_cmfb 32 mV | 30 mV, missed |
 
-The check gives each device its design current, while in the circuit the mirrors run a few percent off and the CMFB sets the gate of m_cmfb, which accounts for the cmfb margin and the supply. Where the 3 dB of A0 goes is not found yet.
+The check gives each device its design current, while in the circuit the mirrors run a few percent off and the CMFB sets the gate of m_cmfb, which accounts for the cmfb margin and the supply. A0 read 3 dB low while the tables had VDS slices 0.1 V apart near the knee and were blended linearly. An .op of the schematic at tt 27 C showed the folding source's gds 30 % high in the table at its own operating point (VDS 0.245 V), so the tables got slices at 0.25 and 0.35 V and gds is now blended geometrically between slices. A0 is still 1.4 to 1.9 dB low, just inside the 2 dB that the test allows.
