@@ -1,0 +1,80 @@
+* ota_step: full-scale differential step of ota in the phase-2 network, read at the falling edge of phi2
+
+* network, port timing and bias
+.param vcmi = 0.9
+.param vcm = 0.6
+.param cs = 0.75p
+.param ci = 0.25p
+.param cload = 0.15p
+.param cc = 0.05p
+.param ibias = 10u
+.param rdc = 1e15
+* each of the two switches in series with Cs, 0.2 ns of RC with 0.75 pF
+.param rsw = 133
+.param period = 15.625n
+.param rise2 = 7.8125n
+.param fall2 = 15.375n
+.param fall1 = 5.8125n
+.param edge = 0.05n
+* top-plate moves: cycle 1 takes the output to -0.3 V, cycle 2 across the range to +0.3 V
+.param move1 = {0.15 * ci / cs}
+.param move2 = {0.3 * ci / cs}
+
+vsupply vdd 0 {vdd}
+vground vss 0 0
+vvcmi vcmi 0 {vcmi}
+iref vdd ibias {ibias}
+
+xdut vgp vgn outp outn cmc cmb ibias vdd vss ota
+
+* two cycles; phi2 of cycle 2 stays high for the hold
+vphi1 phi1 0 pwl(0 1.2 {fall1} 1.2 {fall1 + edge} 0 {period} 0 {period + edge} 1.2 {period + fall1} 1.2
++ {period + fall1 + edge} 0)
+vphi2 phi2 0 pwl(0 0 {rise2} 0 {rise2 + edge} 1.2 {fall2} 1.2 {fall2 + edge} 0
++ {period + rise2} 0 {period + rise2 + edge} 1.2)
+
+* Cs of each side: bottom plate to vcmi in phase 1 and to the virtual ground in phase 2,
+* top plate moved by the DAC at each phi2 rising edge and back in phase 1
+vtopp topp 0 pwl(0 {vcm} {rise2} {vcm} {rise2 + edge} {vcm - move1} {period} {vcm - move1}
++ {period + edge} {vcm} {period + rise2} {vcm} {period + rise2 + edge} {vcm + move2})
+vtopn topn 0 pwl(0 {vcm} {rise2} {vcm} {rise2 + edge} {vcm + move1} {period} {vcm + move1}
++ {period + edge} {vcm} {period + rise2} {vcm} {period + rise2 + edge} {vcm - move2})
+rtopp topp tp {rsw}
+rtopn topn tn {rsw}
+csp tp bpp {cs}
+csn tn bpn {cs}
+s2p bpp vgp phi2 0 switch
+s2n bpn vgn phi2 0 switch
+s1p bpp vcmi phi1 0 switch
+s1n bpn vcmi phi1 0 switch
+.model switch sw vt=0.6 vh=0.05 ron={rsw} roff=1e12
+
+* Ci across the OTA, outn back to the inp side, and the loads
+cip outn vgp {ci}
+cin outp vgn {ci}
+clp outp vss {cload}
+cln outn vss {cload}
+* Cc goes to ground rather than to cmc: for a differential step cmc is a quiet common-mode node,
+* and a capacitor onto the node the B source drives stalls the transient at every switch edge.
+ccp outp vss {cc}
+ccn outn vss {cc}
+
+* The resistors only set the DC level of the virtual grounds (a pole near 0.2 mHz).
+rdcp vgp vcmi {rdc}
+rdcn vgn vcmi {rdc}
+rdcbp bpp vcmi {rdc}
+rdcbn bpn vcmi {rdc}
+
+* common-mode stand-in of unit gain straight onto cmc, as the toolchain notes found stable
+bcm cmc 0 v = v(cmb) + ((v(outp) + v(outn)) / 2 - vcm)
+
+.control
+set wr_singlescale
+set wr_vecnames
+option numdgt = 12
+* two periods and a 200 ns hold
+tran 5p 231.25n
+wrdata step.txt v(outp) v(outn) v(vgp) v(vgn)
+.endc
+
+.end

@@ -40,3 +40,11 @@ The DC operating point is open loop for the differential mode, because the feedb
 ### Checks
 
 `tests/test_loopgain.py` tests the measurement on synthetic bench files (both limits, both sides, missing and damaged files). It also runs the deck in ngspice on `tests/cases/loopgain/ota_linear.sp`, a two-stage VCCS stand-in with an input capacitance, and compares A0, UGF and phase margin with the loop gain of its half circuit in closed form (1 % on UGF, 1 degree on the margin). For that case `python3 benches/loopgain_post.py FOLDER` on the test's run folder prints a0_db = 60, ugf_hz = 6.30499e+08 and pm_deg = 59.5729, while the closed form gives 6.30503e8 Hz and 59.573 degrees. A voltage injection alone would read 6.58e8 Hz and 64.0 degrees there.
+
+## OTA step (`benches/ota_step.sp`)
+
+The step deck puts the OTA in the phase-2 network with the port timing and reads how much of a full-scale differential step is left at the falling edge of phi2. `python3 -m lubeloop.step design/ota.toml --corner ss --temp 125` writes the OTA from the sizing file (every finger a kit device with the junctions of a drawn finger), runs the deck and prints the error. It is the run that the joint sizer accepts a point on, and it uses the schematic, not the extraction.
+
+Each side has Cs with its bottom plate switched to vcmi in phase 1 and to the virtual ground in phase 2, and its top plate moved by a source at each phi2 rising edge, as the DAC does. Both switches in series with Cs have 133 Ohm, the 0.2 ns of RC that the budget allows with 0.75 pF. Two cycles run: the first takes the differential output from 0 to -0.3 V, the second across the whole range to +0.3 V, and phi2 of the second cycle stays high for a 200 ns hold. The error is read at the falling edge of phi2 (31.0 ns) against the value at the end of the hold, so finite gain is not counted, and taken in % of the step from just before phi2 rose (`lubeloop/settle.py`). The loads are the 0.15 pF outside and Cc of 0.05 pF on each output. Cc goes to ground here, because a capacitor onto the node that the common-mode stand-in drives stalls the transient at every switch edge, and for a differential step cmc stays quiet. The stand-in is cmc = v(cmb) + (output common mode - vcm), of unit gain as the toolchain notes found stable.
+
+The committed sizing leaves 0.406 % at ss 125 C, 0.104 % at tt 27 C and 0.051 % at ff -40 C (the runs of this deck on the work machine). The closed-form two-pole step of `lubeloop.settle` at the loopgain bench's ss 125 C figures (116 MHz, 74.7 degrees) leaves about 0.01 % after 7.56 ns, so almost all of the 0.41 % is slewing and a slow tail that a two-pole loop does not have: the output moves from 0.2950 V at the read to 0.2974 V by 35 ns and stays there. Its cause is not found yet.
