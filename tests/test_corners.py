@@ -200,10 +200,25 @@ def test_a0_against_the_schematic_loopgain(schematic_check, point):
     assert schematic_check[point]["a0_db"] == pytest.approx(simulated, abs=2.0)
 
 
+def _loops(point):
+    """(A0, phase-2 fc, phase-2 PM, hold fc, hold PM) of the schematic run with finger junctions."""
+    text = (ROOT / "design" / "ota_loops.txt").read_text()
+    row = next(line for line in text.splitlines() if line.startswith(f"| {point[0]} {point[1]} |"))
+    return [float(cell) for cell in row.strip().strip("|").split("|")[1:]]
+
+
+# the check has the drawn fingers' junctions, so its crossovers go against the run that has them too
 @pytest.mark.parametrize("point", list(POINT_COLUMN))
 def test_ugf_against_the_schematic_loopgain(schematic_check, point):
-    simulated = _sim_table(ROOT / "design" / "ota_loopgain.txt")["UGF MHz"][POINT_COLUMN[point]]
-    assert schematic_check[point]["fc2_mhz"] == pytest.approx(simulated, rel=0.2)
+    assert schematic_check[point]["fc2_mhz"] == pytest.approx(_loops(point)[1], rel=0.2)
+
+
+@pytest.mark.parametrize("point", [
+    pytest.param(("tt", 27), marks=pytest.mark.xfail(strict=True, reason="hold-loop crossover 409 against "
+                                                                          "340 MHz, 20.3 % fast")),
+    ("ss", 125)])
+def test_hold_loop_against_the_schematic_loopgain(schematic_check, point):
+    assert schematic_check[point]["fc1_mhz"] == pytest.approx(_loops(point)[3], rel=0.2)
 
 
 @pytest.mark.xfail(strict=True, reason="m_cmfb reads 31 mV low (the CMFB sets its gate in the circuit, the "

@@ -48,3 +48,7 @@ The step deck puts the OTA in the phase-2 network with the port timing and reads
 Each side has Cs with its bottom plate switched to vcmi in phase 1 and to the virtual ground in phase 2, and its top plate moved by a source at each phi2 rising edge, as the DAC does. Both switches in series with Cs have 133 Ohm, the 0.2 ns of RC that the budget allows with 0.75 pF. Two cycles run: the first takes the differential output from 0 to -0.3 V, the second across the whole range to +0.3 V, and phi2 of the second cycle stays high for a 200 ns hold. The error is read at the falling edge of phi2 (31.0 ns) against the value at the end of the hold, so finite gain is not counted, and taken in % of the step from just before phi2 rose (`lubeloop/settle.py`). The loads are the 0.15 pF outside and Cc of 0.05 pF on each output. Cc goes to ground here, because a capacitor onto the node that the common-mode stand-in drives stalls the transient at every switch edge, and for a differential step cmc stays quiet. The stand-in is cmc = v(cmb) + (output common mode - vcm), of unit gain as the toolchain notes found stable.
 
 The committed sizing leaves 0.406 % at ss 125 C, 0.104 % at tt 27 C and 0.051 % at ff -40 C (the runs of this deck on the work machine). As a rough check, the closed-form two-pole step of `lubeloop.settle` at the loopgain bench's ss 125 C figures (116 MHz, 74.7 degrees) leaves 0.01 % after the whole 7.56 ns, but 1.0 % after 4 ns and 0.13 % after 5 ns. In the ss 125 C run the output slews for the first 2 to 3 ns (0.42 V of the 0.59 V step between 24 and 26 ns), which leaves 4.5 to 5 ns of linear settling and brackets the 0.41 %. The slewing is therefore worth as much as the crossover, which a two-pole count of the window leaves out.
+
+## Loops and step of a sizing (`python3 -m lubeloop.accept`)
+
+`python3 -m lubeloop.accept design/ota.toml --report design/ota_loops.txt` (`make loops`) runs the loopgain deck at the nine points on the sized schematic with the drawn fingers' junctions, once as it stands (the phase-2 loop) and once with Cs at 1 fF (the hold loop of phase 1, where Cs has left the virtual ground), and the step deck at ss 125 C. These are the simulations that the joint sizer will accept a point on. For the committed sizing they give a phase-2 loop of 94 MHz at 73.3 degrees and a hold loop of 271 MHz at 44.6 degrees at ss 125 C, A0 of 47.4 to 50.9 dB over the nine points, and 0.406 % left of the step.

@@ -112,14 +112,16 @@ These go to the joint sizer and the next layout pass.
 
 The committed sizing fails at all nine points. At ss 125 C it predicts, with the extracted wiring, a phase-2 crossover of 89 MHz at 72.1 degrees, A0 of 47.1 dB, a hold loop at 247 MHz with 46.6 degrees, a folding pole at 257 MHz, 53.9 uVrms of noise and 520 uA. The sign-off run of the extracted cell gives 83 MHz at 67.9 degrees and a hold loop at 206 MHz with 41.1 degrees, so the check is about 7 % fast on the crossover and 4 to 6 degrees generous on both margins there. Both say that the speed rows miss by a wide margin. The check also finds mb_pdmir out of saturation at every ss point and mb_pcas at ff 125 C, as the .op runs of the schematic do.
 
-Against the schematic's .op and loopgain runs (`design/ota_op.txt`, `design/ota_loopgain.txt`, the bench's network and no wiring), in `tests/test_corners.py`:
+Against the schematic's runs, in `tests/test_corners.py`: the .op of `design/ota_op.txt`, and the loops of `design/ota_loops.txt` (`python3 -m lubeloop.accept design/ota.toml`, the loopgain bench's network with the drawn fingers' junctions, as the check has them, and no wiring; the hold loop is the same bench with Cs at 1 fF):
 
 | figure | tt 27 C, check / simulation | ss 125 C, check / simulation | allowed |
 |---|---|---|---|
 | A0 | 49.2 / 50.6 dB | 47.1 / 49.0 dB | 2 dB |
-| phase-2 crossover | 136 / 144 MHz | 108 / 116 MHz | 20 % |
-| phase-2 margin | 75.3 / 74.9 degrees | 75.1 / 74.7 degrees | |
+| phase-2 crossover | 136 / 119 MHz | 108 / 94 MHz | 20 % |
+| phase-2 margin | 75.3 / 73.2 degrees | 75.1 / 73.3 degrees | |
+| hold-loop crossover | 409 / 340 MHz | 323 / 271 MHz | 20 %, missed at tt 27 C |
+| hold-loop margin | 50.2 / 45.2 degrees | 49.7 / 44.6 degrees | |
 | supply | 520 / 502 uA | 520 / 505 uA | 5 % |
 | worst VDS margin difference | mb_pdiode 56 mV, m_cmfb 31 mV | mb_pdiode 57 mV, mb_pmir 46 mV, m_cmfb 32 mV | 30 mV, missed |
 
-The check gives each device its design current, while in the circuit the mirrors run a few percent off and the CMFB sets the gate of m_cmfb, which accounts for the cmfb margin and the supply. A0 read 3 dB low while the tables had VDS slices 0.1 V apart near the knee and were blended linearly. An .op of the schematic at tt 27 C showed the folding source's gds 30 % high in the table at its own operating point (VDS 0.245 V), so the tables got slices at 0.25 and 0.35 V and gds is now blended geometrically between slices. A0 is still 1.4 to 1.9 dB low, just inside the 2 dB that the test allows.
+The check runs 14 to 20 % fast on both crossovers and 2 to 5 degrees generous on both margins. The earlier loopgain report (`design/ota_loopgain.txt`, 144 and 116 MHz) has no junction areas on the fingers, which is why its crossovers are higher than those of `design/ota_loops.txt`. The check gives each device its design current, while in the circuit the mirrors run a few percent off and the CMFB sets the gate of m_cmfb, which accounts for the cmfb margin and the supply. A0 read 3 dB low while the tables had VDS slices 0.1 V apart near the knee and were blended linearly. An .op of the schematic at tt 27 C showed the folding source's gds 30 % high in the table at its own operating point (VDS 0.245 V), so the tables got slices at 0.25 and 0.35 V and gds is now blended geometrically between slices. A0 is still 1.4 to 1.9 dB low, just inside the 2 dB that the test allows.
