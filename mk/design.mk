@@ -12,3 +12,8 @@ design:
 .PHONY: corners
 corners:
 	$(PYTHON) -m lubeloop.corners design/ota.toml --report design/ota_corners.txt; test $$? -le 1
+
+# simulated loops and step of the committed OTA sizing, on the schematic
+.PHONY: loops
+loops:
+	OMP_NUM_THREADS=1 $(PYTHON) -m lubeloop.accept design/ota.toml --report design/ota_loops.txt

@@ -25,8 +25,3 @@ loop-benchmark:
 	fi
 	if [ -x $(DELTASIGMA_VENV)/bin/python ]; then side="--deltasigma-python $(DELTASIGMA_VENV)/bin/python"; fi; \
 	OMP_NUM_THREADS=1 $(PYTHON) benches/loop_benchmark.py $${side:-}
-
-# simulated loops and step of the committed OTA sizing, on the schematic
-.PHONY: loops
-loops:
-	OMP_NUM_THREADS=1 $(PYTHON) -m lubeloop.accept design/ota.toml --report design/ota_loops.txt
