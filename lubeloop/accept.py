@@ -22,15 +22,12 @@ CS_LINE = ".param cs = 0.75p"
 
 
 def loop_deck(netlist_text, corner, temp, hold=False, pdk_root=None):
-    pdk_root = pdk_root or os.environ.get("PDK_ROOT", "/opt/pdk")
     body = DECK.read_text().splitlines()
     if hold:
         if CS_LINE not in body:
             raise SettleError(f"{DECK} has no line '{CS_LINE}' to change for the hold loop")
         body = [f".param cs = {HOLD_CS}" if line == CS_LINE else line for line in body]
-    header = [body[0], f".lib {pdk_root}/{step.LIBRARY} {corner}", f".temp {temp}", ".param vdd=1.2",
-              netlist_text]
-    return "\n".join(header + body[1:]) + "\n"
+    return step.deck(netlist_text, corner, temp, pdk_root, body)
 
 
 def loop(sizing_path, corner, temp, hold=False, workdir=None):

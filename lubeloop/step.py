@@ -38,9 +38,11 @@ def netlist(sizing_path):
     return "\n".join(lines)
 
 
-def deck(netlist_text, corner, temp, pdk_root=None):
+def deck(netlist_text, corner, temp, pdk_root=None, body=None):
+    """A bench deck (the step deck unless body gives the lines of another) with the kit, the
+    point and the OTA put in after its title line."""
     pdk_root = pdk_root or os.environ.get("PDK_ROOT", "/opt/pdk")
-    body = DECK.read_text().splitlines()
+    body = DECK.read_text().splitlines() if body is None else body
     header = [body[0], f".lib {pdk_root}/{LIBRARY} {corner}", f".temp {temp}", ".param vdd=1.2",
               netlist_text]
     return "\n".join(header + body[1:]) + "\n"
