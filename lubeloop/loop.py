@@ -427,7 +427,6 @@ def simulate(loop, runs, record=RECORD, warmup=WARMUP, seed=7, bound=None):
     ratio_first = loop.cs_over_ci / (1 + runs.ci_error)
     sample_gain = ratio_first * unit_sum / top
     dac_gain = ratio_first * 2 / top
-    dac_offset = ratio_first * unit_sum / top
 
     updates = {}
     inputs = {}
@@ -474,7 +473,8 @@ def simulate(loop, runs, record=RECORD, warmup=WARMUP, seed=7, bound=None):
                             sampled = sampled + k2 * sampled ** 2 + k3 * sampled ** 3
                         if noisy:
                             sampled = sampled + noise_prev
-                        drive = sample_gain * sampled - (dac_gain * selected - dac_offset)
+                        # the DAC gives (2 selected - unit sum)/units, and the units carry sample_gain
+                        drive = sample_gain * sampled - (dac_gain * selected - sample_gain)
                     else:
                         drive = 0.0
                         for c, source, delayed in inputs[k]:
