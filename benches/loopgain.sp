@@ -2,7 +2,7 @@
 
 * network and bias
 .param vcmi = 0.9
-.param vcm = 0.6
+.param vcm = 0.575
 .param vref = 0.6
 .param cs = 0.75p
 .param ci = 0.25p

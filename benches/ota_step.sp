@@ -32,13 +32,22 @@ vphi1 phi1 0 pwl(0 1.2 {fall1} 1.2 {fall1 + edge} 0 {period} 0 {period + edge} 1
 + {period + fall1 + edge} 0)
 vphi2 phi2 0 pwl(0 0 {rise2} 0 {rise2 + edge} 1.2 {fall2} 1.2 {fall2 + edge} 0
 + {period + rise2} 0 {period + rise2 + edge} 1.2)
-
 * Cs of each side: bottom plate to vcmi in phase 1 and to the virtual ground in phase 2,
 * top plate moved by the DAC at each phi2 rising edge and back in phase 1
 vtopp topp 0 pwl(0 {vcm} {rise2} {vcm} {rise2 + edge} {vcm - move1} {period} {vcm - move1}
 + {period + edge} {vcm} {period + rise2} {vcm} {period + rise2 + edge} {vcm + move2})
 vtopn topn 0 pwl(0 {vcm} {rise2} {vcm} {rise2 + edge} {vcm + move1} {period} {vcm + move1}
 + {period + edge} {vcm} {period + rise2} {vcm} {period + rise2 + edge} {vcm - move2})
+* The hold run (lubeloop.step) puts the '*hold: ' lines in place of the sources they name: phi1
+* stays high from the start of cycle 2 and phi2 does not rise again, so that the OTA stays in its
+* hold loop from the end of phase 2 of cycle 1 to the end of the run. No source of the hold run
+* has an edge after cycle 1, because a breakpoint in that state, even one that changes no level,
+* stalls the transient at the bench's common-mode source.
+*hold: vphi1 phi1 0 pwl(0 1.2 {fall1} 1.2 {fall1 + edge} 0 {period} 0 {period + edge} 1.2)
+*hold: vphi2 phi2 0 pwl(0 0 {rise2} 0 {rise2 + edge} 1.2 {fall2} 1.2 {fall2 + edge} 0)
+*hold: vtopp topp 0 pwl(0 {vcm} {rise2} {vcm} {rise2 + edge} {vcm - move1} {period} {vcm - move1} {period + edge} {vcm})
+*hold: vtopn topn 0 pwl(0 {vcm} {rise2} {vcm} {rise2 + edge} {vcm + move1} {period} {vcm + move1} {period + edge} {vcm})
+
 rtopp topp tp {rsw}
 rtopn topn tn {rsw}
 csp tp bpp {cs}
@@ -72,6 +81,9 @@ bcm cmc 0 v = v(cmb) + ((v(outp) + v(outn)) / 2 - vcm)
 set wr_singlescale
 set wr_vecnames
 option numdgt = 12
+* Gear integration: with the trapezoidal rule the transient can stall at a clock edge while both
+* switches are open (timestep too small at a source branch); the step read is the same to 0.001 %
+option method = gear
 * two periods and a 200 ns hold
 tran 5p 231.25n
 wrdata step.txt v(outp) v(outn) v(vgp) v(vgn)

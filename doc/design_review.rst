@@ -163,19 +163,19 @@ The plan was revised when the first OTA came back too slow after extraction, and
    * - E1
      - The input gm was taken as 2 pi fc C_Leff/beta with 0.05 pF for the OTA's own output and no loss at the folding node. In a half circuit the output devices add 0.08 to 0.10 pF and the folding source's conductance takes 12 to 18 % of the signal current, so 160 MHz would cost about 200 uA per input device.
      - The sizer closes on a simulated step of the sized OTA in the phase-2 network, and the load counts the OTA's own output devices.
-     - Partly: the step deck (``benches/ota_step.sp``, ``python3 -m lubeloop.step``) runs the sized schematic in the phase-2 network with the port timing and reads 0.406 % at ss 125 C for the committed sizing. The joint sizer that accepts a point on it, and the comparison with the extracted OTA's step, are not built yet (``unbuilt:tool:ota_sizer``).
+     - Partly: the joint sizer (``python3 -m lubeloop.ota_sizer``, ``design/ota_search.txt``) accepts a point only on ``lubeloop.accept``, whose step run puts the sized schematic, with the kit's junctions and the parasitic model, in the phase-2 network with the port timing and the budget's switch resistances (``design/ota_accept.txt``); no gm formula sizes the pair. The comparison with the extracted OTA's step is the OTA step bench of the next issue.
    * - E2
      - A PMOS cascode at L = 1 um puts the folding pole under 0.2 GHz, while at 0.5 um a half circuit gives only 44.6 to 47.7 dB of A0.
      - DC gain at all nine points is searched together with the folding pole, with a target of 47 dB in the full-cell run; a longer PMOS source and gain-boosted PMOS cascodes are compared.
-     - Partly: ``lubeloop.corners`` predicts A0 and the folding pole at all nine points from the tables (A0 within 2 dB of the schematic at tt 27 C and ss 125 C, ``tests/test_corners.py``). The search and the comparison of the two cascode options are not built yet.
+     - Partly: A0 of at least 47 dB at all nine points is an acceptance row of the sizer, in the same search as the lengths of the folding source and cascode (``tests/test_accept.py`` has the row just inside and just past). The plain option is searched; the gain-boosted option is compared only on the binding rows of the plain point (``design/ota_search.txt``, Options), and no booster amplifier is drawn.
    * - E3
      - In phase 1 Cs leaves the virtual ground, beta rises to about 0.57, and with a 1 um cascode the hold loop has 15 to 22 degrees of margin and rings for 10 to 17 % at the end of phi1.
      - A hold-loop bench at all nine points, with at least 40 degrees and ringing under 0.1 % before phi1 falls.
-     - Partly: the corner check predicts the hold loop at all nine points (46.6 degrees at ss 125 C with the extracted wiring, against 41.1 degrees in the sign-off run of the extracted OTA). The holdloop bench and the ringing measure are not built yet.
+     - Partly: the sizer's acceptance has the hold loop (the loopgain bench with Cs at 1 fF) and the ringing (the hold run of ``benches/ota_step.sp``, read when phi1 falls) at all nine points on the schematic. The holdloop bench on the extracted OTA is the next issue.
    * - E4
      - A two-pole loop at 160 MHz and 60 degrees settles to 0.5 % only after 6.34 ns and leaves 0.76 % at 5.71 ns; at 65 degrees it leaves 0.22 %.
      - Settling is budgeted from the two-pole step response, with a phase-2 margin of 65 to 76 degrees.
-     - Covered for the measure: ``tests/test_settle.py`` checks the closed-form two-pole step against 0.76 % and 0.22 % and the step-error measure against it. The settle bench of the integrator is a later issue.
+     - Covered for the measure and the sizer: ``tests/test_settle.py`` checks the closed-form two-pole step against 0.76 % and 0.22 % and the step-error measure against it; the sizer accepts on the simulated step (under 0.35 % at ss 125 C) and a phase-2 margin of at least 65 degrees at all nine points, and its table screen bounds the step by the two-pole response (``tests/test_ota_sizer.py``). The settle bench of the integrator is a later issue.
    * - E5
      - Reference switches sized for 0.2 ns of RC with a 26.6 fF unit need 2.7 um of PMOS and 1 um of NMOS, and 31 units toggling every period draw 41 to 62 uA against the 20 to 35 uA budgeted.
      - The switches are sized from the RC window at the worst corner and their toggled capacitance is in the supply budget (30 to 60 uA).

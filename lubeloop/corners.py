@@ -165,6 +165,8 @@ def predict(polarity, sizes, net, table, corner, temp):
     s = sizes
 
     # bias network; NMOS levels from vss, PMOS levels from vdd
+    nref = _diode(table, s["b_nref"], corner, temp)
+    vbr = nref["vgs"]
     ndiode = _diode(table, s["b_ndiode"], corner, temp)
     vbnc = ndiode["vgs"]
     pdiode = _diode(table, s["b_pdiode"], corner, temp)
@@ -180,6 +182,7 @@ def predict(polarity, sizes, net, table, corner, temp):
     nsrcc, bn_top = _stacked(table, s["b_pcas"], corner, temp, vbpc, vdd - vbn)
     nmir = _look(table, s["b_nmir"], corner, temp, vdd - vbp)
     pdmir = _look(table, s["b_nmir"], corner, temp, vdd - vbpc)
+    csrc = _look(table, s["b_psrc"], corner, temp, vdd - vbnc)
 
     # signal path at the output common mode
     rcas, ret = _stacked(table, s["rcas"], corner, temp, vbnc, net.out_cm)
@@ -202,7 +205,8 @@ def predict(polarity, sizes, net, table, corner, temp):
         "m_src": fold_drop - src["vdsat"], "m_fcas": vdd - net.out_cm - fold_drop - fcas["vdsat"],
         "m_rcas": net.out_cm - ret - rcas["vdsat"], "m_sink": ret - sink["vdsat"],
         "m_cmfb": ret - cmfb["vdsat"],
-        "mb_ndiode": vbnc - ndiode["vdsat"], "mb_pmir": vdd - vbp - nmir["vdsat"],
+        "mb_nref": vbr - nref["vdsat"], "mb_ndiode": vbnc - ndiode["vdsat"],
+        "mb_csrc": vdd - vbnc - csrc["vdsat"], "mb_pmir": vdd - vbp - nmir["vdsat"],
         "mb_pcas": vbp - bp_mid - pcas["vdsat"], "mb_psrc": bp_mid - psrc["vdsat"],
         "mb_pdmir": vdd - vbpc - pdmir["vdsat"], "mb_pdiode": vbpc - pdiode["vdsat"],
         "mb_nsrc": bn_top - nsrc["vdsat"], "mb_nsrcc": vdd - vbn - bn_top - nsrcc["vdsat"],
@@ -255,7 +259,8 @@ def predict(polarity, sizes, net, table, corner, temp):
     ktc = math.sqrt(4 * BOLTZMANN * kelvin / (net.cs * net.osr))
     noise = math.sqrt(ota ** 2 + ktc ** 2 + net.flicker ** 2)
 
-    supply = 2 * current("src") + sum(current(r) for r in ("b_ndiode", "b_nmir", "b_pdiode", "b_nsink"))
+    # ibias, and the branches of vbp (b_nmir), vbpc (b_pdiode), vbn (b_nsink) and vbnc (b_ndiode)
+    supply = 2 * current("src") + sum(current(r) for r in ("b_nref", "b_nmir", "b_pdiode", "b_nsink", "b_ndiode"))
 
     return {
         "margins": margins, "swing": swing, "a0_db": 20 * math.log10(a0),
@@ -264,7 +269,7 @@ def predict(polarity, sizes, net, table, corner, temp):
         "fc2_mhz": fc2 / 1e6, "pm2_deg": pm2, "fc1_mhz": fc1 / 1e6, "pm1_deg": pm1,
         "fold_mhz": fold_pole / 1e6, "gamma": pair["gamma"], "noise_factor": noise_factor,
         "ota_uv": ota * 1e6, "noise_uv": noise * 1e6, "supply_ua": supply * 1e6,
-        "nodes": {"tail": source, "fold": fold, "ret": ret, "vbn": vbn, "vbnc": vbnc,
+        "nodes": {"tail": source, "fold": fold, "ret": ret, "vbn": vbn, "vbnc": vbnc, "vbr": vbr,
                   "vbp": vdd - vbp, "vbpc": vdd - vbpc, "bn_mid": bn_mid, "bp_mid": vdd - bp_mid},
     }
 

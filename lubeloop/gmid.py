@@ -8,6 +8,7 @@ import subprocess
 import sys
 import tempfile
 import time
+import zipfile
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
@@ -362,7 +363,7 @@ class Table:
             try:
                 with np.load(path) as data:
                     table = {key: data[key] for key in data.files}
-            except (OSError, ValueError) as error:
+            except (OSError, ValueError, zipfile.BadZipFile) as error:
                 raise TableError(f"cannot read {path}: {error}") from None
             missing = [key for key in FIELDS + AXES if key not in table]
             if missing:

@@ -25,8 +25,8 @@ def devices(polarity="nmos"):
     The NMOS-pair version folds into PMOS sources at vdd and returns through
     NMOS cascodes and sinks to vss; half of each sink is driven by cmc.  The
     PMOS-pair version is the mirror image, with cmc on half of each top source.
-    The bias network is the same for both: ibias enters the low-threshold
-    diode (vbnc), and the other three bias voltages follow from it.
+    The bias network is the same for both: ibias enters the reference diode,
+    and the four bias voltages follow from it.
     """
     if polarity not in ("nmos", "pmos"):
         raise ValueError(f"polarity must be nmos or pmos, not {polarity!r}")
@@ -58,21 +58,26 @@ def devices(polarity="nmos"):
     d.append(Device("m_cmfb_n", "cmfb", pair, "ret_n", "cmc", pair_rail, pair_rail))
     d.append(Device("m_cmfb_p", "cmfb", pair, "ret_p", "cmc", pair_rail, pair_rail))
 
-    # bias network, 10 uA per branch
-    d.append(Device("mb_ndiode", "b_ndiode", NFET, "vbnc", "vbnc", "vss", "vss"))
-    d.append(Device("mb_pmir", "b_nmir", NFET, "vbp", "vbnc", "vss", "vss"))
+    # Bias network. ibias enters a diode of low current density (vbr), whose mirrors feed the
+    # PMOS branches with little VDSAT, so that they stay saturated under the PMOS diodes at the
+    # slow corner. vbp and vbn come from cascoded (Sooch) branches, so that the sources they
+    # bias copy them at the folded branch's VDS; vbpc and vbnc come from diodes of their own.
+    d.append(Device("mb_nref", "b_nref", NFET, "vbr", "vbr", "vss", "vss"))
+    d.append(Device("mb_pmir", "b_nmir", NFET, "vbp", "vbr", "vss", "vss"))
     d.append(Device("mb_pcas", "b_pcas", PFET, "vbp", "vbpc", "bp_mid", "vdd"))
     d.append(Device("mb_psrc", "b_psrc", PFET, "bp_mid", "vbp", "vdd", "vdd"))
-    d.append(Device("mb_pdmir", "b_nmir", NFET, "vbpc", "vbnc", "vss", "vss"))
+    d.append(Device("mb_pdmir", "b_nmir", NFET, "vbpc", "vbr", "vss", "vss"))
     d.append(Device("mb_pdiode", "b_pdiode", PFET, "vbpc", "vbpc", "vdd", "vdd"))
     d.append(Device("mb_nsrc", "b_psrc", PFET, "bn_top", "vbp", "vdd", "vdd"))
     d.append(Device("mb_nsrcc", "b_pcas", PFET, "vbn", "vbpc", "bn_top", "vdd"))
     d.append(Device("mb_ncas", "b_ncas", NFET, "vbn", "vbnc", "bn_mid", "vss"))
     d.append(Device("mb_nsink", "b_nsink", NFET, "bn_mid", "vbn", "vss", "vss"))
+    d.append(Device("mb_csrc", "b_psrc", PFET, "vbnc", "vbp", "vdd", "vdd"))
+    d.append(Device("mb_ndiode", "b_ndiode", NFET, "vbnc", "vbnc", "vss", "vss"))
 
-    # ibias is the low-threshold diode's node (vbnc); cmb is the bias that cmc
+    # ibias is the reference diode's node (vbr); cmb is the bias that cmc
     # sits at when the outputs are at their common mode
-    rename = {"vbnc": "ibias", cm_bias: "cmb"}
+    rename = {"vbr": "ibias", cm_bias: "cmb"}
     return [
         Device(x.name, x.role, x.kind,
                *(rename.get(n, n) for n in (x.drain, x.gate, x.source, x.body)))

@@ -1,7 +1,9 @@
-"""Full-scale step of the OTA in the phase-2 network, read at the falling edge of phi2."""
+"""Full-scale step of the OTA in the phase-2 network, read at the falling edge of phi2, and the
+hold run of the same deck, read at the falling edge of phi1."""
 
 import argparse
 import os
+import re
 import subprocess
 import sys
 import tempfile
@@ -17,14 +19,23 @@ ROOT = Path(__file__).resolve().parent.parent
 DECK = ROOT / "benches" / "ota_step.sp"
 LIBRARY = "sky130A/libs.tech/combined/sky130.lib.spice"
 
-# port timing of cycle 2 in the deck, s
-RISE = 15.625e-9 + 7.8125e-9
-READ = 15.625e-9 + 15.375e-9
+# port timing of the deck, s
+PERIOD = 15.625e-9
+RISE1 = 7.8125e-9
+RISE = PERIOD + RISE1              # phi2 rises in cycle 2
+READ = PERIOD + 15.375e-9          # phi2 falls in cycle 2
+PHI1_FALL = PERIOD + 5.8125e-9     # phi1 falls in cycle 2, when the quantizer samples
 HOLD = 231.25e-9
+EDGE = 0.05e-9
+
+# nets of the parasitic model: wiring per side on the folding nodes, the outputs and the inputs
+WIRED = {"fold": ("fold_n", "fold_p"), "out": ("outp", "outn"), "vg": ("inp", "inn")}
 
 
-def netlist(sizing_path):
-    """The OTA of a sizing file, every finger a kit device with the junctions of a drawn finger."""
+def netlist(sizing_path, wiring=None):
+    """The OTA of a sizing file, every finger a kit device with the junctions of a drawn finger,
+    and, when wiring ({fold, out, vg} in F per net) is given, a capacitor to vss on each of those
+    nets for the layout's wiring."""
     polarity, roles = read_sizing(sizing_path)
     lines = [".subckt ota " + " ".join(ota.PORTS)]
     for d in ota.devices(polarity):
@@ -34,8 +45,26 @@ def netlist(sizing_path):
         lines.append(f"x{d.name} {d.drain} {d.gate} {d.source} {d.body} sky130_fd_pr__{d.kind} "
                      f"w={e['wf']:.2f} l={e['l']:.2f} ad={area:.4f} as={area:.4f} pd={perimeter:.4f} "
                      f"ps={perimeter:.4f} m={e['nf']}")
+    for key, value in (wiring or {}).items():
+        if key not in WIRED:
+            raise SettleError(f"no net group {key!r} in the parasitic model")
+        if value > 0:
+            lines += [f"cw_{net} {net} vss {value * 1e15:.2f}f" for net in WIRED[key]]
     lines.append(".ends ota")
     return "\n".join(lines)
+
+
+def set_params(body, values):
+    """The deck's lines with each '.param NAME = ...' line of values set to the new value; a name
+    that the deck does not set is an error."""
+    body = list(body)
+    for name, value in values.items():
+        pattern = re.compile(rf"^\.param\s+{re.escape(name)}\s*=")
+        hits = [k for k, line in enumerate(body) if pattern.match(line)]
+        if len(hits) != 1:
+            raise SettleError(f"the deck has {len(hits)} lines '.param {name} = ...', not one")
+        body[hits[0]] = f".param {name} = {value}"
+    return body
 
 
 def deck(netlist_text, corner, temp, pdk_root=None, body=None):
@@ -48,25 +77,69 @@ def deck(netlist_text, corner, temp, pdk_root=None, body=None):
     return "\n".join(header + body[1:]) + "\n"
 
 
-def run(sizing_path, corner, temp, workdir=None):
-    """(error in % of the step, the step in V) of the differential output at the phi2 falling edge."""
-    text = netlist(sizing_path)
+def simulate(text, folder, what):
+    """Run one deck in folder; SettleError with the end of ngspice's output when it fails."""
+    (Path(folder) / "run.sp").write_text(text)
+    done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True,
+                          env=dict(os.environ, OMP_NUM_THREADS="1"))
+    if done.returncode != 0:
+        raise SettleError(f"ngspice {what} failed:\n{done.stdout[-1500:]}{done.stderr[-1500:]}")
+    return done.stdout
+
+
+HOLD_MARK = "*hold: "
+
+
+def hold_body(body):
+    """The step deck's lines with the clocks of the hold run: each '*hold: ' line takes the place
+    of the statement (and its continuation lines) that defines the same source."""
+    body = list(body)
+    swaps = [line[len(HOLD_MARK):] for line in body if line.startswith(HOLD_MARK)]
+    if not swaps:
+        raise SettleError(f"{DECK} has no '{HOLD_MARK}' lines for the hold run")
+    for swap in swaps:
+        name = swap.split()[0]
+        starts = [k for k, line in enumerate(body) if line.split()[:1] == [name]]
+        if len(starts) != 1:
+            raise SettleError(f"{DECK} defines {name} {len(starts)} times, not once")
+        end = starts[0] + 1
+        while end < len(body) and body[end].startswith("+"):
+            end += 1
+        body[starts[0]:end] = [swap]
+    return [line for line in body if not line.startswith(HOLD_MARK)]
+
+
+def record(sizing_path, corner, temp, params=None, wiring=None, workdir=None, hold=False):
+    """(time, differential output) of the step deck, or of its hold run, with some of its
+    parameters changed."""
+    body = DECK.read_text().splitlines()
+    body = set_params(hold_body(body) if hold else body, params or {})
+    text = deck(netlist(sizing_path, wiring), corner, temp, body=body)
     with tempfile.TemporaryDirectory(prefix="ota_step_", dir=workdir) as folder:
-        (Path(folder) / "run.sp").write_text(deck(text, corner, temp))
-        done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True,
-                              env=dict(os.environ, OMP_NUM_THREADS="1"))
+        simulate(text, folder, f"step at {corner} {temp} C")
         result = Path(folder) / "step.txt"
-        if done.returncode != 0 or not result.exists():
-            raise SettleError(f"ngspice step failed at {corner} {temp} C:\n{done.stdout[-1500:]}{done.stderr[-1500:]}")
+        if not result.exists():
+            raise SettleError(f"the step deck wrote no step.txt at {corner} {temp} C")
         data = np.loadtxt(result, skiprows=1, ndmin=2)
     # ngspice writes a breakpoint twice; keep the later of two equal times
     keep = np.append(np.diff(data[:, 0]) > 0, True)
-    time, outp, outn = data[keep, 0], data[keep, 1], data[keep, 2]
-    diff = outp - outn
-    start = RISE - 0.05e-9
+    return data[keep, 0], data[keep, 1] - data[keep, 2]
+
+
+def run(sizing_path, corner, temp, workdir=None, params=None, wiring=None):
+    """(error in % of the step, the step in V) of the differential output at the phi2 falling edge."""
+    time, diff = record(sizing_path, corner, temp, params, wiring, workdir)
+    start = RISE - EDGE
     error = step_error_pct(time, diff, start, READ, HOLD)
     step = float(np.interp(HOLD, time, diff) - np.interp(start, time, diff))
     return error, step
+
+
+def ringing(sizing_path, corner, temp, workdir=None, params=None, wiring=None):
+    """Part of the phase-2 step of cycle 1 that the output still moves after phi1 of cycle 2 falls,
+    in %, with phi2 held low from then on, so that the OTA stays in its hold loop."""
+    time, diff = record(sizing_path, corner, temp, params, wiring, workdir, hold=True)
+    return step_error_pct(time, diff, RISE1 - EDGE, PHI1_FALL, HOLD)
 
 
 def main(argv=None):

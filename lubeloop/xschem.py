@@ -24,7 +24,7 @@ GROUPS = [
     ("input pair and tail", {"pair", "tail"}),
     ("folding sources and cascodes", {"src", "fcas"}),
     ("return cascodes, sinks and CMFB", {"rcas", "sink", "cmfb"}),
-    ("bias network", {"b_ndiode", "b_nmir", "b_pcas", "b_psrc", "b_pdiode", "b_ncas", "b_nsink"}),
+    ("bias network", {"b_nref", "b_ndiode", "b_nmir", "b_pcas", "b_psrc", "b_pdiode", "b_ncas", "b_nsink"}),
 ]
 
 

@@ -1,19 +1,24 @@
 # The build reads the committed design/ota.toml; these targets rerun the sweep and the sizing on request only.
 
-.PHONY: gmid-table design
+.PHONY: gmid-table design polarity corners accept
 
 gmid-table:
 	$(PYTHON) -m lubeloop.gmid --workers 2
 
-design:
+# polarity of the input pair from the tables, then the joint sizer, which closes on ngspice runs
+# (about 20 minutes with 7 workers; SIZER_WORKERS sets how many ngspice runs go at once)
+SIZER_WORKERS ?= 2
+polarity:
 	$(PYTHON) -m lubeloop.sizing_ota
 
-# The corner check exits 1 when a row fails, which the committed sizing does; 2 is an error.
-.PHONY: corners
+design: polarity
+	OMP_NUM_THREADS=1 $(PYTHON) -m lubeloop.ota_sizer --workers $(SIZER_WORKERS)
+	$(MAKE) accept corners
+
+# The corner check exits 1 when a row fails; 2 is an error.
 corners:
 	$(PYTHON) -m lubeloop.corners design/ota.toml --report design/ota_corners.txt; test $$? -le 1
 
-# simulated loops and step of the committed OTA sizing, on the schematic
-.PHONY: loops
-loops:
-	OMP_NUM_THREADS=1 $(PYTHON) -m lubeloop.accept design/ota.toml --report design/ota_loops.txt
+# the sizer's acceptance runs of the committed sizing, on the schematic with the parasitic model
+accept:
+	OMP_NUM_THREADS=1 $(PYTHON) -m lubeloop.accept design/ota.toml --workers $(SIZER_WORKERS) --report design/ota_accept.txt

@@ -5,7 +5,7 @@ import pytest
 
 from lubeloop import step
 from lubeloop.settle import SettleError
-from lubeloop.sizing_file import SizingError
+from lubeloop.sizing_file import SizingError, read_sizing
 
 ROOT = Path(__file__).resolve().parent.parent
 SIZING = ROOT / "design" / "ota.toml"
@@ -20,10 +20,45 @@ def test_step_of_the_committed_sizing_at_tt_27(tmp_path):
 
 
 def test_step_netlist_has_every_finger_and_its_junctions():
+    _, roles = read_sizing(SIZING)
     text = step.netlist(SIZING)
     assert text.startswith(".subckt ota ") and text.endswith(".ends ota")
     pair = next(line for line in text.splitlines() if line.startswith("xm_pair_p "))
-    assert "w=5.00 l=0.35 ad=1.4500 as=1.4500" in pair and pair.endswith("m=16")
+    e = roles["pair"]
+    # a drawn finger's drain and source are 0.29 um long, so AD = AS = 0.29 wf
+    area = 0.29 * e["wf"]
+    assert f"w={e['wf']:.2f} l={e['l']:.2f} ad={area:.4f} as={area:.4f}" in pair
+    assert pair.endswith(f"m={e['nf']}")
+
+
+def test_step_netlist_adds_the_parasitic_model_on_both_sides():
+    text = step.netlist(SIZING, {"fold": 60e-15, "out": 20e-15, "vg": 0.0})
+    lines = text.splitlines()
+    assert "cw_fold_n fold_n vss 60.00f" in lines and "cw_fold_p fold_p vss 60.00f" in lines
+    assert "cw_outp outp vss 20.00f" in lines and "cw_outn outn vss 20.00f" in lines
+    assert not any(line.startswith("cw_inp") for line in lines)
+    with pytest.raises(SettleError):
+        step.netlist(SIZING, {"tail": 1e-15})
+
+
+def test_hold_run_swaps_the_clocks_and_the_top_plates():
+    body = step.hold_body(step.DECK.read_text().splitlines())
+    sources = {line.split()[0]: line for line in body if line[:1] == "v"}
+    assert sources["vphi1"].endswith("{period + edge} 1.2)")
+    assert sources["vphi2"].endswith("{fall2 + edge} 0)")
+    assert not any(line.startswith("+") and "period + rise2" in line for line in body)
+    assert not any(line.startswith(step.HOLD_MARK) for line in body)
+
+
+def test_hold_run_without_its_lines_fails():
+    body = [line for line in step.DECK.read_text().splitlines() if not line.startswith(step.HOLD_MARK)]
+    with pytest.raises(SettleError, match="hold"):
+        step.hold_body(body)
+
+
+def test_set_params_refuses_a_name_the_deck_lacks():
+    with pytest.raises(SettleError, match="nothere"):
+        step.set_params(step.DECK.read_text().splitlines(), {"nothere": 1})
 
 
 def test_step_refuses_a_garbled_sizing(tmp_path):

@@ -118,3 +118,11 @@ l = 0.70
 wf = 2.00
 nf = 2
 current = 10.00
+
+# added with the reference diode of the bias network: a copy of its mirrors, so that they stay 1:1
+[role.b_nref]
+kind = "nfet_01v8_lvt"
+l = 1.50
+wf = 0.80
+nf = 4
+current = 10.00

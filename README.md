@@ -16,7 +16,7 @@ The behavioural loop (`lubeloop/loop.py`) runs either structure in numpy with 40
 
 The devices are modelled by gm/ID tables of nfet_01v8_lvt, pfet_01v8_lvt and nfet_03v3_nvt at every corner and temperature, swept in ngspice with body effect and noise (`make gmid-table`, `tables/README.md`). The corner check, `python3 -m lubeloop.corners design/ota.toml`, predicts from them every row the OTA must hold in the integrator at the nine points and names the reason of each failure (`doc/ota.md`).
 
-The first cell we build is the OTA (cell `ota`), a fully differential folded cascode with a common-mode control port for the switched-capacitor common-mode feedback of the integrator. Its input-pair polarity is picked by the sizer from all nine corner and temperature points. The integrator that instantiates it comes in a later issue.
+The first cell we build is the OTA (cell `ota`), a fully differential folded cascode with a common-mode control port for the switched-capacitor common-mode feedback of the integrator. Its input-pair polarity is picked from the tables at all nine corner and temperature points (`make polarity`). The joint sizer, `python3 -m lubeloop.ota_sizer` (`make design`), searches the currents, lengths, current densities, bias headroom and output common mode together on the tables and accepts a point only on ngspice runs of the sized schematic with the kit's junctions and a parasitic model (`make accept`); `doc/ota.md` gives the search and its result. The build reads the committed `design/ota.toml` and never reruns the sizer. The integrator that instantiates the OTA comes in a later issue.
 
 ## Tools
 

@@ -7,7 +7,7 @@ The loopgain bench measures the differential loop gain of the OTA cell `ota` as 
 | parameter | value | meaning |
 |---|---|---|
 | vcmi | 0.9 V | virtual-ground level, 0.3 V for a PMOS input pair |
-| vcm | 0.6 V | output common mode |
+| vcm | 0.575 V | output common mode, the sizing's out_cm (a test compares the two) |
 | cs, ci | 0.75 pF, 0.25 pF | sampling and integrating capacitors per side |
 | cload | 0.15 pF | external load per output (0.1 pF next-stage sampling capacitor, 0.05 pF quantizer feedforward path) |
 | cc | 0.05 pF | CMFB capacitor per output |
@@ -43,12 +43,24 @@ The DC operating point is open loop for the differential mode, because the feedb
 
 ## OTA step (`benches/ota_step.sp`)
 
-The step deck puts the OTA in the phase-2 network with the port timing and reads how much of a full-scale differential step is left at the falling edge of phi2. `python3 -m lubeloop.step design/ota.toml --corner ss --temp 125` writes the OTA from the sizing file (every finger a kit device with the junctions of a drawn finger), runs the deck and prints the error. It is the run that the joint sizer accepts a point on, and it uses the schematic, not the extraction.
+The step deck puts the OTA in the phase-2 network with the port timing and reads how much of a full-scale differential step is left at the falling edge of phi2. `python3 -m lubeloop.step design/ota.toml --corner ss --temp 125` writes the OTA from the sizing file (every finger a kit device with the junctions of a drawn finger), runs the deck and prints the error. It uses the schematic, not the extraction.
 
-Each side has Cs with its bottom plate switched to vcmi in phase 1 and to the virtual ground in phase 2, and its top plate moved by a source at each phi2 rising edge, as the DAC does. Both switches in series with Cs have 133 Ohm, the 0.2 ns of RC that the budget allows with 0.75 pF. Two cycles run: the first takes the differential output from 0 to -0.3 V, the second across the whole range to +0.3 V, and phi2 of the second cycle stays high for a 200 ns hold. The error is read at the falling edge of phi2 (31.0 ns) against the value at the end of the hold, so finite gain is not counted, and taken in % of the step from just before phi2 rose (`lubeloop/settle.py`). The loads are the 0.15 pF outside and Cc of 0.05 pF on each output. Cc goes to ground here, because a capacitor onto the node that the common-mode stand-in drives stalls the transient at every switch edge, and for a differential step cmc stays quiet. The stand-in is cmc = v(cmb) + (output common mode - vcm), of unit gain as the toolchain notes found stable.
+Each side has Cs with its bottom plate switched to vcmi in phase 1 and to the virtual ground in phase 2, and its top plate moved by a source at each phi2 rising edge, as the DAC does. Both switches in series with Cs have 133 Ohm, the 0.2 ns of RC that the budget allows with 0.75 pF. Two cycles run: the first takes the differential output from 0 to -0.3 V, the second across the whole range to +0.3 V, and phi2 of the second cycle stays high for a 200 ns hold. The error is read at the falling edge of phi2 (31.0 ns) against the value at the end of the hold, so finite gain is not counted, and taken in % of the step from just before phi2 rose (`lubeloop/settle.py`). The loads are the 0.15 pF outside and Cc of 0.05 pF on each output. Cc goes to ground here, because a capacitor onto the node that the common-mode stand-in drives stalls the transient at every switch edge, and for a differential step cmc stays quiet. The stand-in is cmc = v(cmb) + (output common mode - vcm), of unit gain as the toolchain notes found stable. The deck runs with Gear integration: with the trapezoidal rule some sizings stalled at a clock edge while both switches were open ("timestep too small" at a source branch); on the first OTA both methods read the same error to 0.001 % (0.4059 and 0.4060 % at ss 125 C).
 
-The committed sizing leaves 0.406 % at ss 125 C, 0.104 % at tt 27 C and 0.051 % at ff -40 C (the runs of this deck on the work machine). As a rough check, the closed-form two-pole step of `lubeloop.settle` at the loopgain bench's ss 125 C figures (116 MHz, 74.7 degrees) leaves 0.01 % after the whole 7.56 ns, but 1.0 % after 4 ns and 0.13 % after 5 ns. In the ss 125 C run the output slews for the first 2 to 3 ns (0.42 V of the 0.59 V step between 24 and 26 ns), which leaves 4.5 to 5 ns of linear settling and brackets the 0.41 %. The slewing is therefore worth as much as the crossover, which a two-pole count of the window leaves out.
+The hold run of the same deck (`lubeloop.step.ringing`) swaps in the lines marked `*hold:`: phi1 stays high from the start of cycle 2 and phi2 does not rise again, so the OTA stays in its hold loop, with Cs off the virtual ground, from the end of phase 2 of cycle 1 to the end of the run. The ringing is the part of the cycle-1 step that the output still moves after the time at which phi1 of cycle 2 falls (21.44 ns), when the quantizer samples. No source of the hold run has an edge after cycle 1, because a breakpoint in that state, even one that changes no level, stalled the transient at the common-mode source.
 
-## Loops and step of a sizing (`python3 -m lubeloop.accept`)
+## Operating point with the output swing (`benches/ota_op.sp`)
 
-`python3 -m lubeloop.accept design/ota.toml --report design/ota_loops.txt` (`make loops`) runs the loopgain deck at the nine points on the sized schematic with the drawn fingers' junctions, once as it stands (the phase-2 loop) and once with Cs at 1 fF (the hold loop of phase 1, where Cs has left the virtual ground), and the step deck at ss 125 C. These are the simulations that the joint sizer will accept a point on. For the committed sizing they give a phase-2 loop of 94 MHz at 73.3 degrees and a hold loop of 271 MHz at 44.6 degrees at ss 125 C, A0 of 47.4 to 50.9 dB over the nine points, and 0.406 % left of the step.
+The OTA alone, with two ideal bench loops: one holds the output common mode at vcm through cmc, the other drives the inputs apart about vcmi until outp - outn is twice `vswing`. `lubeloop.accept` prints VDS and VDSAT of every device at vswing = 0 and at plus and minus the 0.15 V swing per side, and the supply current drawn from vdd (with the 10 uA into ibias). A run whose outputs end more than 10 mV from the asked swing fails.
+
+## Acceptance runs of a sizing (`python3 -m lubeloop.accept`)
+
+`python3 -m lubeloop.accept design/ota.toml --report design/ota_accept.txt` (`make accept`) runs on the sized schematic, with the drawn fingers' junctions and the parasitic model of `design/ota_wiring.toml` (wiring capacitors on the folding nodes, the outputs and the inputs), every run that the joint sizer accepts a point on:
+
+- the loopgain deck at the nine points, once as it stands (the phase-2 loop, and A0) and once with Cs at 1 fF (the hold loop of phase 1);
+- the hold run of the step deck at the nine points (ringing);
+- the operating-point bench at the nine points, at the common mode and at plus and minus the swing;
+- the step deck at ss 125 C;
+- a `.noise` run in the loopgain deck's network at the three 125 C points. It integrates the noise of the voltage across the two Ci (outp - vgn less outn - vgp, which is what the integrator keeps when phi2 falls) from 1 kHz to 100 GHz, refers it to the input through Cs/Ci and divides the power by the OSR for the in-band part. The total adds kT/C of both phases for the required Cs and the flicker allowance of `design/requirements.toml`. The integral from 1 kHz holds the flicker noise above 1 kHz as well, so that part is counted twice, on the safe side.
+
+The benches take vcmi and the output common mode from the sizing's `[budget]`. A run that fails is a failed row named with its point. The limits are the issue's: step under 0.35 % at ss 125 C, phase-2 margin at least 65 degrees and hold margin at least 40 degrees with ringing under 0.1 % at all nine points, A0 at least 47 dB, every device saturated (VDS at least VDSAT) at the common mode and at plus and minus the swing, noise at most 60 uVrms and supply at most 565 uA at every point.
