@@ -1,14 +1,13 @@
 """Joint sizer of the folded-cascode OTA: a search on the table model, closed on simulation.
 
-The search variables are the pair current and gm/ID, the folded-branch current, the length and
-gm/ID of every role, the headroom that the two bias diodes give the current sources, the
-bias-branch current and the output common mode. For each choice of lengths, gm/IDs, headroom,
-bias current and common mode (a structure) the least pair current that meets the speed rows is
-found for every branch current; a coordinate descent over the structure then finds the least
-supply current that meets every row of the table model at the nine points. The best point is
-simulated (lubeloop.accept); the model is calibrated on that simulation, and the search is run
-again, until a simulated point is accepted and the next pick is no cheaper, or the attempts run
-out. Every attempt is kept in the report.
+A point of the search is a structure (the length and gm/ID of every role, the headroom that the
+two bias diodes give the current sources under the cascodes, the bias-branch current, the density
+of the PMOS bias cascodes and the output common mode) and two currents (per input device and in
+the folded branch). Each round calibrates the corner check's table model on the simulation of
+the present point, ranks every neighbour of it on that model, runs the quick acceptance of the
+best few, the whole acceptance (lubeloop.accept) of the best of those, and moves when the least
+worst-point supply current of a point that meets every row, or else the shortfall, improves.
+Every fully simulated point is kept in the report.
 """
 
 import argparse
@@ -33,8 +32,6 @@ COMMAND = "python3 -m lubeloop.ota_sizer"
 
 ROLES = ("pair", "tail", "src", "fcas", "rcas", "sink", "cmfb", "b_nref",
          "b_ndiode", "b_nmir", "b_pcas", "b_psrc", "b_pdiode", "b_ncas", "b_nsink")
-# matched rows are drawn as A B B A, so those roles take whole pairs of units
-QUAD_ROLES = ("pair", "src")
 # Widths are set from gm/ID at the typical point; every row is then judged at all nine.
 NOMINAL = ("tt", 27)
 SPEED_POINT = ("ss", 125)
@@ -187,6 +184,8 @@ def build(s, ip, ib, table):
     def density(kind, l, gm_id, vds):
         return table.lookup(kind, corner, temp, l, gm_id=gm_id, vds=vds)["id_w"]
 
+    # The pair and the folding sources are drawn as A B B A rows, so they take nf in fours;
+    # the other matched roles in twos.
     width = ip * 1e-6 / density(n, s.l_pair, s.gmid_pair, 0.4)
     nf = _fingers(width, 4)
     roles["pair"] = {"kind": n, "l": s.l_pair, "wf": round(width / nf, 2), "nf": nf, "current": ip}
