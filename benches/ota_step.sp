@@ -81,11 +81,12 @@ bcm cmc 0 v = v(cmb) + ((v(outp) + v(outn)) / 2 - vcm)
 set wr_singlescale
 set wr_vecnames
 option numdgt = 12
-* Gear integration: with the trapezoidal rule the transient can stall at a clock edge while both
-* switches are open (timestep too small at a source branch); the step read is the same to 0.001 %
+* Gear integration and a 20 ps ceiling on the timestep: without them the transient can stall at a
+* clock edge while both switches are open (timestep too small at the common-mode source's branch),
+* on the schematic with the trapezoidal rule and on the extracted cell with Gear alone
 option method = gear
 * two periods and a 200 ns hold
-tran 5p 231.25n
+tran 5p 231.25n 0 20p
 wrdata step.txt v(outp) v(outn) v(vgp) v(vgn)
 .endc
 

@@ -163,7 +163,7 @@ The plan was revised when the first OTA came back too slow after extraction, and
    * - E1
      - The input gm was taken as 2 pi fc C_Leff/beta with 0.05 pF for the OTA's own output and no loss at the folding node. In a half circuit the output devices add 0.08 to 0.10 pF and the folding source's conductance takes 12 to 18 % of the signal current, so 160 MHz would cost about 200 uA per input device.
      - The sizer closes on a simulated step of the sized OTA in the phase-2 network, and the load counts the OTA's own output devices.
-     - Partly: the joint sizer (``python3 -m lubeloop.ota_sizer``, ``design/ota_search.txt``) accepts a point only on ``lubeloop.accept``, whose step run puts the sized schematic, with the kit's junctions and the parasitic model, in the phase-2 network with the port timing and the budget's switch resistances (``design/ota_accept.txt``); no gm formula sizes the pair. The comparison with the extracted OTA's step is the OTA step bench of the next issue.
+     - Partly: the joint sizer (``python3 -m lubeloop.ota_sizer``, ``design/ota_search.txt``) accepts a point only on ``lubeloop.accept``, whose step run puts the sized schematic, with the kit's junctions and the parasitic model, in the phase-2 network with the port timing and the budget's switch resistances (``design/ota_accept.txt``); no gm formula sizes the pair. The sign-off run's ``ota_step`` bench reads the same step on the extracted cell: 1.07 % at ss 125 C in the first OTA's channel floorplan against 0.174 % on the schematic with the parasitic model, so the layout's wiring, not the sizing, misses the settling row there (the signal-following floorplan is the next issue).
    * - E2
      - A PMOS cascode at L = 1 um puts the folding pole under 0.2 GHz, while at 0.5 um a half circuit gives only 44.6 to 47.7 dB of A0.
      - DC gain at all nine points is searched together with the folding pole, with a target of 47 dB in the full-cell run; a longer PMOS source and gain-boosted PMOS cascodes are compared.
@@ -171,7 +171,7 @@ The plan was revised when the first OTA came back too slow after extraction, and
    * - E3
      - In phase 1 Cs leaves the virtual ground, beta rises to about 0.57, and with a 1 um cascode the hold loop has 15 to 22 degrees of margin and rings for 10 to 17 % at the end of phi1.
      - A hold-loop bench at all nine points, with at least 40 degrees and ringing under 0.1 % before phi1 falls.
-     - Partly: the sizer's acceptance has the hold loop (the loopgain bench with Cs at 1 fF) and the ringing (the hold run of ``benches/ota_step.sp``, read when phi1 falls) at all nine points on the schematic. The holdloop bench on the extracted OTA is the next issue.
+     - Partly: the sizer's acceptance has the hold loop (the loopgain bench with Cs at 1 fF) and the ringing (the hold run of ``benches/ota_step.sp``, read when phi1 falls) at all nine points on the schematic, and the sign-off run has the hold loop on the extracted cell (the loopgain bench with Cs at 1 fF, 41.5 to 49.2 degrees over the nine points in the channel floorplan).
    * - E4
      - A two-pole loop at 160 MHz and 60 degrees settles to 0.5 % only after 6.34 ns and leaves 0.76 % at 5.71 ns; at 65 degrees it leaves 0.22 %.
      - Settling is budgeted from the two-pole step response, with a phase-2 margin of 65 to 76 degrees.

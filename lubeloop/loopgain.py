@@ -139,17 +139,12 @@ def check_op(op):
 
 # figures
 
-def measure(folder):
-    folder = Path(folder)
-    op = read_table(folder / OP_FILE)
-    if len(next(iter(op.values()))) != 1:
-        raise BenchError(f"{OP_FILE} must hold exactly one operating point")
-    offsets = check_op(op)
-
-    run1 = read_table(folder / VOLTAGE_FILE)
-    run2 = read_table(folder / CURRENT_FILE)
-    freq = pick(run1, "frequency", VOLTAGE_FILE).real
-    if len(freq) != len(pick(run2, "frequency", CURRENT_FILE)) or \
+def ac_runs(folder, voltage_file, current_file):
+    """(frequencies, run 1, run 2) of the probe's two AC runs, with their frequency points checked."""
+    run1 = read_table(Path(folder) / voltage_file)
+    run2 = read_table(Path(folder) / current_file)
+    freq = pick(run1, "frequency", voltage_file).real
+    if len(freq) != len(pick(run2, "frequency", current_file)) or \
             not np.allclose(freq, run2["frequency"].real, rtol=1e-9, atol=0):
         raise BenchError("the two AC runs have different frequency points")
     if len(freq) < 2 or np.any(np.diff(freq) <= 0) or freq[0] <= 0:
@@ -157,6 +152,17 @@ def measure(folder):
     per_decade = (len(freq) - 1) / math.log10(freq[-1] / freq[0])
     if per_decade < MIN_POINTS_PER_DECADE - 1e-6:
         raise BenchError(f"{per_decade:.1f} points a decade, at least {MIN_POINTS_PER_DECADE} needed")
+    return freq, run1, run2
+
+
+def measure(folder):
+    folder = Path(folder)
+    op = read_table(folder / OP_FILE)
+    if len(next(iter(op.values()))) != 1:
+        raise BenchError(f"{OP_FILE} must hold exactly one operating point")
+    offsets = check_op(op)
+
+    freq, run1, run2 = ac_runs(folder, VOLTAGE_FILE, CURRENT_FILE)
 
     v1 = pick(run1, "v(inp)", VOLTAGE_FILE) - pick(run1, "v(inn)", VOLTAGE_FILE)
     out = pick(run1, "v(outp)", VOLTAGE_FILE) - pick(run1, "v(outn)", VOLTAGE_FILE)
@@ -201,16 +207,22 @@ def report(figures):
     return "\n".join(lines)
 
 
-def main(argv=None):
+def post_main(measure_folder, name, argv=None):
+    """A bench's post script: the figures of measure_folder($SIGNOFF_DIR or the folder given),
+    printed one a line; exit 1 with the reason when the bench's files cannot be judged."""
     argv = sys.argv[1:] if argv is None else argv
     folder = argv[0] if argv else os.environ.get("SIGNOFF_DIR", ".")
     try:
-        figures = measure(folder)
+        figures = measure_folder(folder)
     except BenchError as error:
-        print(f"loopgain: FAIL: {error}", file=sys.stderr)
+        print(f"{name}: FAIL: {error}", file=sys.stderr)
         return 1
     print(report(figures))
     return 0
+
+
+def main(argv=None):
+    return post_main(measure, "loopgain", argv)
 
 
 if __name__ == "__main__":

@@ -117,22 +117,37 @@ def record(sizing_path, corner, temp, params=None, wiring=None, workdir=None, ho
     text = deck(netlist(sizing_path, wiring), corner, temp, body=body)
     with tempfile.TemporaryDirectory(prefix="ota_step_", dir=workdir) as folder:
         simulate(text, folder, f"step at {corner} {temp} C")
-        result = Path(folder) / "step.txt"
-        if not result.exists():
-            raise SettleError(f"the step deck wrote no step.txt at {corner} {temp} C")
-        data = np.loadtxt(result, skiprows=1, ndmin=2)
+        return read_record(Path(folder) / "step.txt")
+
+
+def read_record(path):
+    """(time, outp - outn) of the step.txt that the step deck writes; SettleError if it is
+    missing or garbled."""
+    path = Path(path)
+    if not path.is_file():
+        raise SettleError(f"the step deck wrote no {path.name}")
+    try:
+        data = np.loadtxt(path, skiprows=1, ndmin=2)
+    except ValueError as error:
+        raise SettleError(f"{path.name}: {error}") from None
+    if data.shape[0] < 2 or data.shape[1] < 3:
+        raise SettleError(f"{path.name} holds no record of time, outp and outn")
     # ngspice writes a breakpoint twice; keep the later of two equal times
     keep = np.append(np.diff(data[:, 0]) > 0, True)
     return data[keep, 0], data[keep, 1] - data[keep, 2]
 
 
-def run(sizing_path, corner, temp, workdir=None, params=None, wiring=None):
-    """(error in % of the step, the step in V) of the differential output at the phi2 falling edge."""
-    time, diff = record(sizing_path, corner, temp, params, wiring, workdir)
+def error_of(time, diff):
+    """(error in % of the step, the step in V) at the falling edge of phi2 of cycle 2."""
     start = RISE - EDGE
     error = step_error_pct(time, diff, start, READ, HOLD)
     step = float(np.interp(HOLD, time, diff) - np.interp(start, time, diff))
     return error, step
+
+
+def run(sizing_path, corner, temp, workdir=None, params=None, wiring=None):
+    """(error in % of the step, the step in V) of the differential output at the phi2 falling edge."""
+    return error_of(*record(sizing_path, corner, temp, params, wiring, workdir))
 
 
 def ringing(sizing_path, corner, temp, workdir=None, params=None, wiring=None):
@@ -140,6 +155,21 @@ def ringing(sizing_path, corner, temp, workdir=None, params=None, wiring=None):
     in %, with phi2 held low from then on, so that the OTA stays in its hold loop."""
     time, diff = record(sizing_path, corner, temp, params, wiring, workdir, hold=True)
     return step_error_pct(time, diff, RISE1 - EDGE, PHI1_FALL, HOLD)
+
+
+def post(argv=None):
+    """The sign-off bench's post script: the error of the step.txt in $SIGNOFF_DIR (or the
+    folder given), printed as 'error_pct = X'; exit 1 with the reason when it cannot be read."""
+    argv = sys.argv[1:] if argv is None else argv
+    folder = Path(argv[0] if argv else os.environ.get("SIGNOFF_DIR", "."))
+    try:
+        error, step = error_of(*read_record(folder / "step.txt"))
+    except SettleError as failure:
+        print(f"ota_step: FAIL: {failure}", file=sys.stderr)
+        return 1
+    print(f"error_pct = {error:.6g}")
+    print(f"step_v = {step:.6g}")
+    return 0
 
 
 def main(argv=None):

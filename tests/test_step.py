@@ -1,6 +1,8 @@
+import math
 import shutil
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 from lubeloop import step
@@ -71,3 +73,19 @@ def test_step_refuses_a_garbled_sizing(tmp_path):
 def test_step_refuses_a_corner_the_kit_lacks(tmp_path):
     with pytest.raises(SettleError):
         step.run(SIZING, "nokit", 27, workdir=tmp_path)
+
+
+def test_post_reads_a_written_record_and_fails_on_a_garbled_one(tmp_path, capsys):
+    # a first-order step from 0 to 0.6 V with tau = 1 ns starting at the rise of phi2 of cycle 2
+    time = np.linspace(0, step.HOLD, 20001)
+    diff = np.where(time > step.RISE, 0.6 * (1 - np.exp(-(time - step.RISE) / 1e-9)), 0.0)
+    rows = ["time v(outp) time v(outn)"] + [f"{t:.12g} {d / 2:.12g} {t:.12g} {-d / 2:.12g}"
+                                            for t, d in zip(time, diff)]
+    (tmp_path / "step.txt").write_text("\n".join(rows) + "\n")
+    assert step.post([str(tmp_path)]) == 0
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    # exp(-(31.0 - 23.4375) / 1) = 0.0519 %
+    assert float(printed["error_pct"]) == pytest.approx(100 * math.exp(-(step.READ - step.RISE) / 1e-9), rel=0.01)
+    (tmp_path / "step.txt").write_text("time v(outp)\n1 x\n")
+    assert step.post([str(tmp_path)]) == 1
+    assert step.post([str(tmp_path / "none")]) == 1

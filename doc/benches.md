@@ -64,3 +64,11 @@ The OTA alone, with two ideal bench loops: one holds the output common mode at v
 - a `.noise` run in the loopgain deck's network at the three 125 C points. It integrates the noise of the voltage across the two Ci (outp - vgn less outn - vgp, which is what the integrator keeps when phi2 falls) from 1 kHz to 100 GHz, refers it to the input through Cs/Ci and divides the power by the OSR for the in-band part. The total adds kT/C of both phases for the required Cs and the flicker allowance of `design/requirements.toml`. The integral from 1 kHz holds the flicker noise above 1 kHz as well, so that part is counted twice, on the safe side.
 
 The benches take vcmi and the output common mode from the sizing's `[budget]`. A run that fails is a failed row named with its point. The limits are the issue's: step under 0.35 % at ss 125 C, phase-2 margin at least 65 degrees and hold margin at least 40 degrees with ringing under 0.1 % at all nine points, A0 at least 47 dB, every device saturated (VDS at least VDSAT) at the common mode and at plus and minus the swing, noise at most 60 uVrms and supply at most 565 uA at every point.
+
+## In the sign-off run
+
+`signoff/integrator.toml` runs these benches on the extracted `ota` at the nine points, as stretch rows that gate nothing:
+
+- `loopgain`: A0, crossover and margin of the phase-2 loop (`ota_a0`, `ota_ugf`, `ota_pm`), and the same deck with Cs at 1 fF for the hold loop of phase 1 (`ota_hold_ugf`, `ota_hold_pm`, through the row's `at = {cs = ["1f"]}`). The plan's floors are 65 degrees for the phase-2 loop and 40 for the hold loop.
+- `ota_step`: the step deck above, with `benches/ota_step_post.py` (`lubeloop.step.post`) reading its `step.txt` and printing `error_pct` (`ota_step_error`). It is the OTA's share of the settling row; the integrator's own settle bench comes later.
+- `cmloop` (`benches/cmloop.sp`, `lubeloop/cmloop.py`): the loop gain of the common-mode loop through cmc. The OTA sits in the phase-2 network of the loopgain bench, and Cc and Csc (0.05 pF each per side, Csc until the integrator's sizing sets it) connect each output to a sense node, which is the capacitive divider of the switched-capacitor CMFB in phase 2. Tian's probe breaks the loop between the sense node and cmc (a 0 V source and a current source into cmc, one AC run each). The sense node has no DC path, so the ideal common-mode loop of the other benches sets its DC level through 1e15 Ohm, which is open at every analysed frequency. The post script prints the loop gain at 10 Hz, the crossover and the margin (`ota_cm_ugf`, `ota_cm_pm`); the plan's floor is 45 degrees. `tests/test_cmloop.py` checks the measure against a single-pole loop worked by hand.

@@ -76,7 +76,7 @@ The search was run several times in this issue before the committed run; only th
 
 ### Result
 
-The committed run (`python3 -m lubeloop.ota_sizer --workers 7`, 667 s on the work machine, `design/ota_search.txt`) simulated seven points in three rounds. Every one met every row; the search moved from 130 and 100 uA to a 95 uA branch target and then found no neighbour cheaper by more than 1 uA. The accepted point has 130 uA per input device and a folded branch of 90 uA (the source is 220 uA, mirrored in steps of 20 uA per side), 490 uA by design and 458 to 495 uA in the simulations. The runner-up is the same currents with the start's return-cascode length (494.8 uA).
+The committed run (`python3 -m lubeloop.ota_sizer --workers 7`, 498 s on the work machine, `design/ota_search.txt`) simulated seven points in three rounds. Every one met every row; the search moved from 130 and 100 uA to a 95 uA branch target and then found no neighbour cheaper by more than 1 uA. The accepted point has 130 uA per input device and a folded branch of 90 uA (the source is 220 uA, mirrored in steps of 20 uA per side), 490 uA by design and 458 to 495 uA in the simulations. The runner-up is the same currents with the start's return-cascode length (494.8 uA).
 
 | role | kind | L um | wf um | nf | W um | current uA |
 |---|---|---|---|---|---|---|
@@ -137,7 +137,21 @@ The cell is 58.4 by 180.4 um (10538 um2 in Magic's count in the sign-off run), s
 | ff 27 C | 51.3 | 112 | 66.8 |
 | ff 125 C | 48.7 | 92 | 66.6 |
 
-Against the schematic with the parasitic model the extraction loses 7 to 9 % of the crossover and 2 to 4 degrees of margin; the next floorplan is to bring its wiring down to the model's.
+Against the schematic with the parasitic model the extraction loses 7 to 9 % of the crossover and 2 to 4 degrees of margin. The same sign-off run has the benches that the next issue asks for, on this extraction (`doc/benches.md`, "In the sign-off run"):
+
+| point | hold fc MHz | hold PM deg | common-mode fc MHz | common-mode PM deg | step left at phi2 falling % |
+|---|---|---|---|---|---|
+| tt -40 C | 292 | 48.2 | 51 | 89.9 | 0.145 |
+| tt 27 C | 256 | 44.5 | 46 | 89.9 | 0.448 |
+| tt 125 C | 212 | 42.5 | 38 | 90.8 | 1.120 |
+| ss -40 C | 286 | 49.2 | 52 | 90.4 | 0.169 |
+| ss 27 C | 251 | 45.6 | 46 | 90.2 | 0.495 |
+| ss 125 C | 208 | 43.6 | 38 | 91.2 | 1.070 |
+| ff -40 C | 299 | 46.9 | 50 | 89.7 | 0.117 |
+| ff 27 C | 261 | 43.2 | 45 | 89.7 | 0.387 |
+| ff 125 C | 217 | 41.5 | 37 | 90.7 | 1.118 |
+
+Both loop margins hold after extraction, but the step misses: 1.07 % is left at ss 125 C, against 0.174 % on the schematic with the parasitic model and the 0.5 % of the settling row. The channel floorplan's wiring (1779 fF in all) is far over the model's 60 fF per folding node and 20 fF per output; the signal-following floorplan of the next issue is to bring it down to the model, and until then this sizing does not settle after layout.
 
 ## Corner check
 
