@@ -11,7 +11,7 @@
 .param csc = 0.05p
 .param kcm = 100
 .param ibias = 10u
-.param rdc = 1e15
+.param rdc = 1e9
 
 * probe injection, switched between the two runs
 .param inj_v = 1
@@ -42,7 +42,8 @@ cscp outp cms {csc}
 cscn outn cms {csc}
 
 * The sense node has no DC path. The ideal loop of the other benches sets its DC level through
-* rdc, whose pole against the divider lies far below 10 Hz, so it is open in both AC runs.
+* rdc, whose pole against the divider lies near 800 Hz, five decades under the crossover (rdc is
+* no larger for the reason given in the loopgain bench).
 bdc cmdc 0 v = v(cmb) + kcm * ((v(outp) + v(outn)) / 2 - vcm)
 rdcm cms cmdc {rdc}
 

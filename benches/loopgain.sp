@@ -10,7 +10,7 @@
 .param cc = 0.05p
 .param kcm = 100
 .param ibias = 10u
-.param rdc = 1e15
+.param rdc = 1e9
 
 * probe injection, switched between the two runs
 .param inj_v = 0.5
@@ -34,8 +34,10 @@ cln outn vss {cload}
 ccp outp cmc {cc}
 ccn outn cmc {cc}
 
-* The resistors only set the DC level of the virtual grounds. At 1e15 Ohm and
-* 1 pF the pole is near 0.2 mHz, so they are open at every analysed frequency.
+* The resistors only set the DC level of the virtual grounds. With 1 pF their pole lies near
+* 160 Hz, six decades under the crossover. They are no larger because the operating point is
+* converged to ngspice's abstol of 1 pA, which across 1e9 Ohm is 1 mV; at 1e15 Ohm the extracted
+* cell's gate wiring left a virtual ground 0.47 V off.
 rdcp vgp vcmi {rdc}
 rdcn vgn vcmi {rdc}
 

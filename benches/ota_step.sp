@@ -8,7 +8,7 @@
 .param cload = 0.15p
 .param cc = 0.05p
 .param ibias = 10u
-.param rdc = 1e15
+.param rdc = 1e9
 * each of the two switches in series with Cs, 0.2 ns of RC with 0.75 pF
 .param rsw = 133
 .param period = 15.625n
@@ -68,7 +68,7 @@ cln outn vss {cload}
 ccp outp vss {cc}
 ccn outn vss {cc}
 
-* The resistors only set the DC level of the virtual grounds (a pole near 0.2 mHz).
+* The resistors only set the DC level of the virtual grounds (a time constant of 0.75 ms).
 rdcp vgp vcmi {rdc}
 rdcn vgn vcmi {rdc}
 rdcbp bpp vcmi {rdc}
@@ -85,8 +85,9 @@ option numdgt = 12
 * clock edge while both switches are open (timestep too small at the common-mode source's branch),
 * on the schematic with the trapezoidal rule and on the extracted cell with Gear alone
 option method = gear
-* two periods and a 200 ns hold
-tran 5p 231.25n 0 20p
+* two periods and a 50 ns hold after the read; lubeloop.step checks that the output has stopped
+* moving over its last 10 ns
+tran 5p 81.25n 0 20p
 wrdata step.txt v(outp) v(outn) v(vgp) v(vgn)
 .endc
 

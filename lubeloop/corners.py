@@ -2,6 +2,7 @@
 at the nine corner and temperature points."""
 
 import argparse
+import difflib
 import math
 import sys
 import tomllib
@@ -39,7 +40,7 @@ class Network:
     swing: float = 0.15
     osr: int = 16
     flicker: float = 10e-6          # V rms in band, allowance
-    wiring: dict = field(default_factory=dict)   # F per net: fold, out, vg
+    wiring: dict = field(default_factory=dict)   # F, the keys of MODEL_KEYS
 
 
 # Limits of each row. DC gain, noise and supply follow the specification less the plan's
@@ -80,19 +81,33 @@ def read_design(path):
     return polarity, sizes, budget
 
 
+MODEL_KEYS = {"wiring_ff": ("fold", "out", "vg"),
+              "coupling_ff": ("fold_fold", "fold_own_out", "fold_other_out")}
+
+
 def read_wiring(path=WIRING):
-    """Wiring capacitance per net in F, from a file of fF values."""
+    """The parasitic model in F, from a file of fF values: wiring to ground per net and side
+    (fold, out, vg) and the couplings of the folding nodes (fold_fold, fold_own_out,
+    fold_other_out)."""
     try:
         with open(path, "rb") as handle:
             data = tomllib.load(handle)
     except (OSError, tomllib.TOMLDecodeError) as error:
         raise CornerError(f"cannot read wiring file {path}: {error}") from None
     wiring = {}
-    for net in ("fold", "out", "vg"):
-        value = data.get("wiring_ff", {}).get(net)
-        if isinstance(value, bool) or not isinstance(value, (int, float)) or value < 0:
-            raise CornerError(f"{path}: [wiring_ff] {net} is missing or not a number of at least 0")
-        wiring[net] = value * 1e-15
+    for table, keys in MODEL_KEYS.items():
+        values = data.get(table)
+        if not isinstance(values, dict):
+            raise CornerError(f"{path}: no table [{table}]")
+        unknown = sorted(set(values) - set(keys))
+        if unknown:
+            raise CornerError(f"{path}: [{table}] has unknown keys {', '.join(unknown)}")
+        for key in keys:
+            value = values.get(key)
+            if (isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value)
+                    or value < 0):
+                raise CornerError(f"{path}: [{table}] {key} is missing or not a number of at least 0")
+            wiring[key] = value * 1e-15
     return wiring
 
 
@@ -236,9 +251,22 @@ def predict(polarity, sizes, net, table, corner, temp):
 
     # capacitances, the drawn fingers' junctions are in cdd and css
     input_cap = pair["cgg"] * width(s["pair"])
+    wired = net.wiring.get
     fold_cap = (pair["cdd"] * width(s["pair"]) + src["cdd"] * width(s["src"])
-                + fcas["css"] * width(s["fcas"]) + net.wiring.get("fold", 0.0))
-    own_out = fcas["cdd"] * width(s["fcas"]) + rcas["cdd"] * width(s["rcas"]) + net.wiring.get("out", 0.0)
+                + fcas["css"] * width(s["fcas"]) + wired("fold", 0.0))
+    own_out = fcas["cdd"] * width(s["fcas"]) + rcas["cdd"] * width(s["rcas"]) + wired("out", 0.0)
+
+    # couplings in the differential half circuit
+    # fold_fold counts twice on each folding node, because fold_p moves opposite to fold_n. A
+    # capacitor C from a folding node to an output loads the folding node with C and draws its
+    # current from the output, and the cascode passes the share gm/(gm + g_fold) of that current
+    # on to the output that moves with the folding node (outn for fold_n). The output thus
+    # carries (1 - share) C for fold_own_out and (1 + share) C for fold_other_out, whose output
+    # moves opposite. The zero each leaves near gm/C is not in the two-pole model.
+    gm_up = gm("fcas", fcas) + fcas["gmb"] * width(s["fcas"])
+    passed = gm_up / (gm_up + g_fold)
+    fold_cap += 2 * wired("fold_fold", 0.0) + wired("fold_own_out", 0.0) + wired("fold_other_out", 0.0)
+    own_out += (1 - passed) * wired("fold_own_out", 0.0) + (1 + passed) * wired("fold_other_out", 0.0)
     virtual = input_cap + net.wiring.get("vg", 0.0)
     beta2 = net.ci / (net.ci + net.cs + virtual)
     beta1 = net.ci / (net.ci + virtual)
@@ -347,13 +375,34 @@ def render(rows, source):
     return "\n".join(lines) + "\n"
 
 
+def compare(text, path):
+    """0 when the committed report at path reads exactly as text, else 1 with the lines that
+    differ; 2 when it cannot be read."""
+    try:
+        committed = Path(path).read_text()
+    except (OSError, UnicodeDecodeError) as error:
+        print(f"corners: error: cannot read {path}: {getattr(error, 'strerror', None) or error}", file=sys.stderr)
+        return 2
+    if committed == text:
+        print(f"{path} is what the corner check gives")
+        return 0
+    lines = difflib.unified_diff(committed.splitlines(), text.splitlines(), fromfile=str(path),
+                                 tofile="corner check now", n=0, lineterm="")
+    print("\n".join(lines))
+    print(f"corners: {path} differs from what the corner check gives now")
+    return 1
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog=COMMAND, description=__doc__.splitlines()[0])
     parser.add_argument("sizing", type=Path)
     parser.add_argument("--wiring", type=Path, default=WIRING)
     parser.add_argument("--tables", type=Path, default=gmid.FOLDER)
     parser.add_argument("--requirements", type=Path, default=requirements.OUTPUT)
-    parser.add_argument("--report", type=Path, help="also write the table to this file")
+    output = parser.add_mutually_exclusive_group()
+    output.add_argument("--report", type=Path, help="also write the table to this file")
+    output.add_argument("--check", type=Path, metavar="REPORT",
+                        help="compare the table with this committed report instead of printing it")
     args = parser.parse_args(argv)
     try:
         polarity, sizes, budget = read_design(args.sizing)
@@ -364,6 +413,8 @@ def main(argv=None):
         return 2
     rows = check(polarity, sizes, net, table)
     text = render(rows, args.sizing)
+    if args.check:
+        return compare(text, args.check)
     print(text, end="")
     if args.report:
         args.report.write_text(text)

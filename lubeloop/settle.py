@@ -5,6 +5,7 @@ import math
 import numpy as np
 
 SETTLE_LIMIT_PCT = 0.5
+ERROR_WINDOW = 0.5e-9           # s before the read over which the largest error is taken
 
 
 class SettleError(ValueError):
@@ -32,11 +33,9 @@ def two_pole_error(fc, margin_deg, t):
     return (fast * math.exp(-slow * t) - slow * math.exp(-fast * t)) / (fast - slow)
 
 
-def step_error_pct(time, value, start, read, hold):
-    """Error left at time read, in % of the step, against the value at time hold.
-
-    The step is taken from the value at time start to the value at the end of the hold, so a
-    falling step is measured like a rising one. Every time must lie inside the record."""
+def _checked(time, value, start, read, hold):
+    """(time, value, value at hold, step) of a record with a step to measure; SettleError when
+    the record is garbled, a time lies outside it or the times are out of order."""
     time = np.asarray(time, dtype=float)
     value = np.asarray(value, dtype=float)
     if time.ndim != 1 or time.shape != value.shape or len(time) < 2:
@@ -51,8 +50,36 @@ def step_error_pct(time, value, start, read, hold):
                               f"({time[0]:g} to {time[-1]:g} s)")
     if not start < read < hold:
         raise SettleError("the times must run start, read, hold")
-    begin, at, end = np.interp([start, read, hold], time, value)
+    begin, end = np.interp([start, hold], time, value)
     step = end - begin
     if abs(step) <= 1e-9 * max(1.0, abs(end)):
         raise SettleError("the record has no step to measure")
-    return abs(end - at) / abs(step) * 100
+    return time, value, end, step
+
+
+def step_error_pct(time, value, start, read, hold):
+    """Error left at time read, in % of the step, against the value at time hold.
+
+    The step is taken from the value at time start to the value at the end of the hold, so a
+    falling step is measured like a rising one. Every time must lie inside the record."""
+    time, value, end, step = _checked(time, value, start, read, hold)
+    return abs(end - np.interp(read, time, value)) / abs(step) * 100
+
+
+def step_error_max_pct(time, value, start, read, hold, window=ERROR_WINDOW):
+    """Largest error over the window that ends at time read, in % of the step and against the
+    value at time hold, as step_error_pct reads it at one instant.
+
+    The window must lie inside the record and after start. Between samples the record is taken
+    as linear, so its largest error lies at a sample or at an end of the window."""
+    time, value, end, step = _checked(time, value, start, read, hold)
+    first = read - window
+    if not window > 0:
+        raise SettleError(f"the window must be longer than 0 s, not {window:g} s")
+    if first < time[0]:
+        raise SettleError(f"the window starts at {first:g} s, before the record ({time[0]:g} s)")
+    if first < start:
+        raise SettleError(f"the window starts at {first:g} s, before the step ({start:g} s)")
+    inside = value[(time > first) & (time < read)]
+    edges = np.interp([first, read], time, value)
+    return float(np.max(np.abs(end - np.concatenate([edges, inside])))) / abs(step) * 100

@@ -12,7 +12,7 @@ from pathlib import Path
 import numpy as np
 
 from lubeloop import ota
-from lubeloop.settle import SettleError, step_error_pct
+from lubeloop.settle import SettleError, step_error_max_pct, step_error_pct
 from lubeloop.sizing_file import SizingError, read_sizing
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -25,17 +25,26 @@ RISE1 = 7.8125e-9
 RISE = PERIOD + RISE1              # phi2 rises in cycle 2
 READ = PERIOD + 15.375e-9          # phi2 falls in cycle 2
 PHI1_FALL = PERIOD + 5.8125e-9     # phi1 falls in cycle 2, when the quantizer samples
-HOLD = 231.25e-9
+HOLD = 81.25e-9
+# the output must have stopped moving over the end of the hold, to this share of the step
+SETTLED_WINDOW = 10e-9
+SETTLED_PCT = 0.01
 EDGE = 0.05e-9
 
 # nets of the parasitic model: wiring per side on the folding nodes, the outputs and the inputs
 WIRED = {"fold": ("fold_n", "fold_p"), "out": ("outp", "outn"), "vg": ("inp", "inn")}
 
+# couplings of the parasitic model: (capacitor, net, net)
+COUPLED = {"fold_fold": (("cw_ff", "fold_n", "fold_p"),),
+           "fold_own_out": (("cw_own_n", "fold_n", "outn"), ("cw_own_p", "fold_p", "outp")),
+           "fold_other_out": (("cw_other_n", "fold_n", "outp"), ("cw_other_p", "fold_p", "outn"))}
+
 
 def netlist(sizing_path, wiring=None):
     """The OTA of a sizing file, every finger a kit device with the junctions of a drawn finger,
-    and, when wiring ({fold, out, vg} in F per net) is given, a capacitor to vss on each of those
-    nets for the layout's wiring."""
+    and, when wiring (the parasitic model in F, as corners.read_wiring gives it) is given, a
+    capacitor to vss on each wired net and one between the nets of each coupling. A value of 0
+    writes no capacitor."""
     polarity, roles = read_sizing(sizing_path)
     lines = [".subckt ota " + " ".join(ota.PORTS)]
     for d in ota.devices(polarity):
@@ -46,10 +55,14 @@ def netlist(sizing_path, wiring=None):
                      f"w={e['wf']:.2f} l={e['l']:.2f} ad={area:.4f} as={area:.4f} pd={perimeter:.4f} "
                      f"ps={perimeter:.4f} m={e['nf']}")
     for key, value in (wiring or {}).items():
-        if key not in WIRED:
+        if key in WIRED:
+            pairs = [(f"cw_{net}", net, "vss") for net in WIRED[key]]
+        elif key in COUPLED:
+            pairs = COUPLED[key]
+        else:
             raise SettleError(f"no net group {key!r} in the parasitic model")
         if value > 0:
-            lines += [f"cw_{net} {net} vss {value * 1e15:.2f}f" for net in WIRED[key]]
+            lines += [f"{name} {first} {second} {value * 1e15:.2f}f" for name, first, second in pairs]
     lines.append(".ends ota")
     return "\n".join(lines)
 
@@ -137,12 +150,28 @@ def read_record(path):
     return data[keep, 0], data[keep, 1] - data[keep, 2]
 
 
+def check_settled(time, diff, start):
+    """SettleError unless the output moves by less than SETTLED_PCT of the step over the last
+    SETTLED_WINDOW of the hold, so that the value at the end of the hold can stand for the settled one."""
+    drift = step_error_pct(time, diff, start, HOLD - SETTLED_WINDOW, HOLD)
+    if not drift < SETTLED_PCT:
+        raise SettleError(f"the output still moves by {drift:.4f} % of the step over the last "
+                          f"{SETTLED_WINDOW * 1e9:g} ns of the hold (at most {SETTLED_PCT} %)")
+
+
 def error_of(time, diff):
     """(error in % of the step, the step in V) at the falling edge of phi2 of cycle 2."""
     start = RISE - EDGE
+    check_settled(time, diff, start)
     error = step_error_pct(time, diff, start, READ, HOLD)
     step = float(np.interp(HOLD, time, diff) - np.interp(start, time, diff))
     return error, step
+
+
+def error_max_of(time, diff):
+    """Largest error in % of the step over the 0.5 ns that end at the falling edge of phi2 of
+    cycle 2, against the same step and hold value as error_of."""
+    return step_error_max_pct(time, diff, RISE - EDGE, READ, HOLD)
 
 
 def run(sizing_path, corner, temp, workdir=None, params=None, wiring=None):
@@ -159,15 +188,19 @@ def ringing(sizing_path, corner, temp, workdir=None, params=None, wiring=None):
 
 def post(argv=None):
     """The sign-off bench's post script: the error of the step.txt in $SIGNOFF_DIR (or the
-    folder given), printed as 'error_pct = X'; exit 1 with the reason when it cannot be read."""
+    folder given), printed as 'error_pct = X', and the largest error over the last 0.5 ns before
+    the read as 'error_max_pct = X'; exit 1 with the reason when it cannot be read."""
     argv = sys.argv[1:] if argv is None else argv
     folder = Path(argv[0] if argv else os.environ.get("SIGNOFF_DIR", "."))
     try:
-        error, step = error_of(*read_record(folder / "step.txt"))
+        time, diff = read_record(folder / "step.txt")
+        error, step = error_of(time, diff)
+        error_max = error_max_of(time, diff)
     except SettleError as failure:
         print(f"ota_step: FAIL: {failure}", file=sys.stderr)
         return 1
     print(f"error_pct = {error:.6g}")
+    print(f"error_max_pct = {error_max:.6g}")
     print(f"step_v = {step:.6g}")
     return 0
 

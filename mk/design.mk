@@ -1,6 +1,6 @@
 # The build reads the committed design/ota.toml; these targets rerun the sweep and the sizing on request only.
 
-.PHONY: gmid-table design polarity corners accept
+.PHONY: gmid-table design polarity corners corners-check accept
 
 gmid-table:
 	$(PYTHON) -m lubeloop.gmid --workers 2
@@ -18,6 +18,10 @@ design: polarity
 # The corner check exits 1 when a row fails; 2 is an error.
 corners:
 	$(PYTHON) -m lubeloop.corners design/ota.toml --report design/ota_corners.txt; test $$? -le 1
+
+# reruns the corner check and fails when design/ota_corners.txt is not what it gives
+corners-check:
+	$(PYTHON) -m lubeloop.corners design/ota.toml --check design/ota_corners.txt
 
 # the sizer's acceptance runs of the committed sizing, on the schematic with the parasitic model
 accept:

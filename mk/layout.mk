@@ -1,7 +1,23 @@
 OTA_SIZING ?= $(firstword $(wildcard design/ota.toml) design/ota.placeholder.toml)
-LAYOUT_SOURCES := $(wildcard lubeloop/layout/*.py) lubeloop/ota.py
+LAYOUT_SOURCES := $(filter-out lubeloop/layout/picture.py,$(wildcard lubeloop/layout/*.py)) lubeloop/ota.py
 
 layout: build/gds/ota.gds
 
 build/gds/ota.gds: $(OTA_SIZING) $(LAYOUT_SOURCES)
 	$(PYTHON) -m lubeloop.layout.ota_layout --sizing $(OTA_SIZING) --out $@
+
+.PHONY: layout-picture
+layout-picture: doc/ota_layout.png
+
+doc/ota_layout.png: build/gds/ota.gds lubeloop/layout/picture.py lubeloop/layout/tech.py
+	$(PYTHON) -m lubeloop.layout.picture $< --out $@ --width 1600 --height 440
+
+# Magic's extraction of the ota in the last sign-off run, against the committed summary of it
+EXTRACTED := build/signoff/integrator/netlists/ota.spice
+.PHONY: extraction-summary extraction-check
+
+extraction-summary:
+	$(PYTHON) -m lubeloop.extraction $(EXTRACTED) --schematic build/netlist/ota.spice --write design/ota_extracted.toml
+
+extraction-check:
+	$(PYTHON) -m lubeloop.extraction $(EXTRACTED) --schematic build/netlist/ota.spice --check design/ota_extracted.toml

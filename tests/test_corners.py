@@ -3,6 +3,7 @@ import re
 import shutil
 import subprocess
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import pytest
@@ -140,6 +141,89 @@ def test_garbled_wiring_fails(tmp_path):
     assert result.returncode == 2 and "fold" in result.stderr
 
 
+# the parasitic model's reader
+
+MODEL = ("[wiring_ff]\nfold = 60\nout = 20\nvg = 0\n\n"
+         "[coupling_ff]\nfold_fold = 11\nfold_own_out = 22\nfold_other_out = 33\n")
+
+
+def test_model_reads_every_key_in_farads(tmp_path):
+    path = tmp_path / "wiring.toml"
+    path.write_text(MODEL)
+    assert corners.read_wiring(path) == pytest.approx(
+        {"fold": 60e-15, "out": 20e-15, "vg": 0.0, "fold_fold": 11e-15, "fold_own_out": 22e-15,
+         "fold_other_out": 33e-15})
+    assert all(value == 0 for key, value in corners.read_wiring(NO_WIRING).items())
+
+
+@pytest.mark.parametrize("old, new, named", [
+    ("[coupling_ff]\nfold_fold = 11\nfold_own_out = 22\nfold_other_out = 33\n", "", "[coupling_ff]"),
+    ("fold_own_out = 22\n", "", "fold_own_out"),
+    ("fold_other_out = 33", "fold_other_out = -0.01", "fold_other_out"),
+    ("fold_fold = 11", "fold_fold = '11'", "fold_fold"),
+    ("fold_fold = 11", "fold_fold = nan", "fold_fold"),
+    ("fold_own_out = 22", "fold_own_out = inf", "fold_own_out"),
+    ("fold_own_out = 22", "fold_own_out = true", "fold_own_out"),
+    ("fold_other_out = 33\n", "fold_other_out = 33\nfold_out = 5\n", "fold_out"),
+    ("vg = 0\n", "vg = 0\ncmc = 5\n", "cmc"),
+    ("[coupling_ff]\n", "[coupling]\n", "[coupling_ff]"),
+])
+def test_model_refuses_a_missing_or_garbled_entry(tmp_path, old, new, named):
+    path = tmp_path / "wiring.toml"
+    assert MODEL.count(old) == 1
+    path.write_text(MODEL.replace(old, new))
+    with pytest.raises(corners.CornerError) as failure:
+        corners.read_wiring(path)
+    assert str(path) in str(failure.value) and named in str(failure.value)
+
+
+def test_model_takes_zero_and_refuses_just_under(tmp_path):
+    path = tmp_path / "wiring.toml"
+    path.write_text(MODEL.replace("fold_own_out = 22", "fold_own_out = 0"))
+    assert corners.read_wiring(path)["fold_own_out"] == 0.0
+    path.write_text(MODEL.replace("fold_own_out = 22", "fold_own_out = -1e-9"))
+    with pytest.raises(corners.CornerError, match="fold_own_out"):
+        corners.read_wiring(path)
+
+
+def test_old_model_without_couplings_stops_the_check(tmp_path):
+    path = tmp_path / "wiring.toml"
+    path.write_text("[wiring_ff]\nfold = 60\nout = 20\nvg = 0\n")
+    result = run(SIZING, "--wiring", path)
+    assert result.returncode == 2 and "[coupling_ff]" in result.stderr and result.stdout == ""
+    path.write_text("coupling_ff = 0\n[wiring_ff]\nfold = 60\nout = 20\nvg = 0\n")
+    with pytest.raises(corners.CornerError, match=r"no table \[coupling_ff\]"):
+        corners.read_wiring(path)
+
+
+# couplings in the table model, by hand
+
+def _coupled(table, point=("tt", 27), **couplings):
+    polarity, sizes, budget = corners.read_design(SIZING)
+    wiring = dict(corners.read_wiring(NO_WIRING), fold=60e-15, out=20e-15)
+    wiring.update({key: value * 1e-15 for key, value in couplings.items()})
+    net = corners.Network(cs=BENCH.cs, ci=BENCH.ci, load=BENCH.load, cc=BENCH.cc, vcmi=budget["vcmi"],
+                          out_cm=budget["out_cm"], wiring=wiring)
+    return corners.predict(polarity, sizes, net, table, *point)
+
+
+def test_fold_fold_counts_twice_on_each_folding_node(table):
+    assert _coupled(table, fold_fold=25)["fold_mhz"] == pytest.approx(_coupled(table, fold=110)["fold_mhz"])
+    assert _coupled(table, fold_fold=25)["load2_pf"] == pytest.approx(_coupled(table)["load2_pf"])
+
+
+def test_bridges_load_the_folding_node_once_and_the_outputs_apart(table):
+    plain, own, other = _coupled(table), _coupled(table, fold_own_out=30), _coupled(table, fold_other_out=30)
+    assert own["fold_mhz"] == pytest.approx(_coupled(table, fold=90)["fold_mhz"])
+    assert other["fold_mhz"] == pytest.approx(own["fold_mhz"])
+    # the cascode's share comes off the own output and onto the other, so the two add to 2C
+    assert own["load2_pf"] + other["load2_pf"] - 2 * plain["load2_pf"] == pytest.approx(0.060)
+    assert plain["load2_pf"] < own["load2_pf"] < plain["load2_pf"] + 0.015 < other["load2_pf"]
+    # unequal values in both orders
+    assert _coupled(table, fold_own_out=10, fold_other_out=40)["load2_pf"] > \
+        _coupled(table, fold_own_out=40, fold_other_out=10)["load2_pf"]
+
+
 def test_out_of_table_lookup_is_a_failed_row_naming_device_point_and_axis(tmp_path, table):
     path = tmp_path / "ota.toml"
     text = SIZING.read_text()
@@ -161,6 +245,34 @@ def test_committed_report_is_what_the_check_gives():
     result = run("design/ota.toml")
     assert result.returncode == 1
     assert result.stdout == corners.REPORT.read_text()
+
+
+# check mode of make corners-check
+
+def test_check_mode_passes_on_the_committed_report():
+    result = run("design/ota.toml", "--check", "design/ota_corners.txt")
+    assert result.returncode == 0, result.stdout + result.stderr
+    assert "outside the table" not in result.stdout
+
+
+def test_check_mode_fails_on_one_changed_figure(tmp_path):
+    path = tmp_path / "ota_corners.txt"
+    text = corners.REPORT.read_text()
+    row = next(line for line in text.splitlines() if line.startswith("| tt 27 |"))
+    cells = row.split("|")
+    cells[8] = f" {int(cells[8]) + 1} "        # the phase-2 crossover
+    changed = "|".join(cells)
+    assert changed != row
+    path.write_text(text.replace(row, changed))
+    result = run("design/ota.toml", "--check", path)
+    assert result.returncode == 1
+    assert f"-{changed}" in result.stdout.splitlines() and f"+{row}" in result.stdout.splitlines()
+    assert sum(line.startswith(("-| ", "+| ")) for line in result.stdout.splitlines()) == 2
+
+
+def test_check_mode_fails_without_the_report(tmp_path):
+    result = run("design/ota.toml", "--check", tmp_path / "none.txt")
+    assert result.returncode == 2 and "cannot read" in result.stderr
 
 
 # second method: the sizer's acceptance runs of the same sizing (design/ota_accept.txt), on the
@@ -199,7 +311,7 @@ def test_a0_against_the_schematic_loopgain(schematic_check, point):
 
 
 @pytest.mark.xfail(strict=True, reason="the check's phase-2 crossover runs 24 to 25 % fast on the sizer's "
-                   "point (150 against 120 MHz at tt 27 C, 118 against 95 MHz at ss 125 C); the sizer "
+                   "point (145 against 116 MHz at tt 27 C, 114 against 92 MHz at ss 125 C); the sizer "
                    "calibrates it on simulation (fc2 x0.81 in design/ota_search.txt)")
 @pytest.mark.parametrize("point", list(POINT_COLUMN))
 def test_ugf_against_the_schematic_loopgain(schematic_check, point):
@@ -207,7 +319,7 @@ def test_ugf_against_the_schematic_loopgain(schematic_check, point):
 
 
 @pytest.mark.xfail(strict=True, reason="the check's hold-loop crossover runs 27 to 30 % fast on the sizer's "
-                   "point (407 against 314 MHz at tt 27 C, 319 against 252 MHz at ss 125 C)")
+                   "point (385 against 296 MHz at tt 27 C, 302 against 237 MHz at ss 125 C)")
 @pytest.mark.parametrize("point", list(POINT_COLUMN))
 def test_hold_loop_against_the_schematic_loopgain(schematic_check, point):
     assert schematic_check[point]["fc1_mhz"] == pytest.approx(_accept_row(point)[3], rel=0.2)
@@ -231,6 +343,30 @@ def test_margins_against_the_schematic_op(schematic_check, point):
 @pytest.mark.parametrize("point", list(POINT_COLUMN))
 def test_supply_against_the_schematic_op(schematic_check, point):
     assert schematic_check[point]["supply_ua"] == pytest.approx(_accept_row(point)[8], rel=0.05)
+
+
+def test_bridges_move_the_crossover_as_the_schematic_loopgain_does(table, tmp_path):
+    # 40 fF from each folding node to its own output, or to the other, at tt 27 C: the check's
+    # phase-2 crossover moves the same way as the loopgain bench's, by more than 0.5 % in both
+    assert shutil.which("ngspice"), "ngspice is needed for the loops"
+    polarity, sizes, budget = corners.read_design(SIZING)
+    base = corners.read_wiring()
+    cases = [base, dict(base, fold_own_out=40e-15), dict(base, fold_other_out=40e-15)]
+
+    def simulated(wiring):
+        return accept.loop(SIZING, "tt", 27, workdir=tmp_path, wiring=wiring)["ugf_hz"]
+
+    def predicted(wiring):
+        net = corners.Network(cs=BENCH.cs, ci=BENCH.ci, load=BENCH.load, cc=BENCH.cc, vcmi=budget["vcmi"],
+                              out_cm=budget["out_cm"], wiring=wiring)
+        return corners.predict(polarity, sizes, net, table, "tt", 27)["fc2_mhz"]
+
+    with ThreadPoolExecutor(max_workers=3) as pool:
+        runs = list(pool.map(simulated, cases))
+    checks = [predicted(wiring) for wiring in cases]
+    for k, name in ((1, "fold_own_out"), (2, "fold_other_out")):
+        moved = runs[k] / runs[0] - 1, checks[k] / checks[0] - 1
+        assert all(abs(m) > 0.005 for m in moved) and moved[0] * moved[1] > 0, (name, moved)
 
 
 # the swapped W and L fault

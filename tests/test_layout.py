@@ -5,6 +5,7 @@ import pytest
 
 from lubeloop import ota
 from lubeloop.layout import ota_layout
+from lubeloop.layout import strip as strips
 from lubeloop.layout.primitives import Finger, cut_centres
 from lubeloop.layout.tech import LAYERS
 
@@ -40,11 +41,11 @@ def test_device_fingers_share_columns():
     assert fingers[-1].right == device.source
 
 
-def test_dummies_take_the_end_nets():
+def test_bias_row_dummies_sit_on_the_rail():
     fingers = [Finger("g", "s", "d"), Finger("g", "d", "x")]
-    padded = ota_layout.with_dummies(fingers)
-    assert (padded[0].gate, padded[0].left, padded[0].right) == ("s", "s", "s")
-    assert (padded[-1].gate, padded[-1].left, padded[-1].right) == ("x", "x", "x")
+    padded = ota_layout.with_dummies(fingers, "vdd")
+    for dummy in (padded[0], padded[-1]):
+        assert (dummy.gate, dummy.left, dummy.right) == ("vdd", "vdd", "vdd")
 
 
 def test_cut_centres_fit_and_refuse():
@@ -116,15 +117,88 @@ def test_kind_against_polarity_fails():
 
 
 @pytest.mark.parametrize("polarity", ["nmos", "pmos"])
-def test_every_port_is_labelled_on_met3(polarity, tmp_path):
+def test_every_port_is_labelled_once_on_metal(polarity, tmp_path):
     layout = ota_layout.build(sizing_for(polarity, tmp_path))
     top = layout.top_cell()
-    index = layout.layer(*LAYERS["met3_label"])
-    texts = {shape.text_string for shape in top.shapes(index).each() if shape.is_text()}
-    assert texts == set(ota.PORTS)
+    texts = []
+    for name in ("met1_label", "met3_label"):
+        index = layout.layer(*LAYERS[name])
+        texts += [shape.text_string for shape in top.shapes(index).each() if shape.is_text()]
+    assert sorted(texts) == sorted(ota.PORTS)
 
 
 def test_pmos_polarity_puts_the_pair_in_the_well(tmp_path):
-    rows = ota_layout.plan_rows("pmos", ota_layout.load_sizes(sizing_for("pmos", tmp_path))[1])
-    pair_rows = [r for r in rows if any(f.device.startswith("m_pair") for f in r[3])]
-    assert pair_rows and all(r[0] == "pfet_01v8_lvt" for r in pair_rows)
+    sizes = ota_layout.load_sizes(sizing_for("pmos", tmp_path))[1]
+    strip_list, _ = ota_layout.signal_strips("pmos", sizes)
+    pair = next(s for s in strip_list if s.name == "pair")
+    assert pair.kind == "p" and pair.rail == "vdd"
+
+
+# the signal-following floorplan
+
+
+@pytest.fixture(scope="module")
+def planned():
+    sizes = ota_layout.load_sizes("design/ota.toml")[1]
+    strip_list, nets = ota_layout.signal_strips("nmos", sizes)
+    wide = [s for s in strip_list if s.name in ("src", "fcas", "rcas", "sink")]
+    ota_layout.place_islands(wide, ota_layout.spread(wide))
+    ota_layout.place_islands([s for s in strip_list if s.name == "pair"],
+                             ota_layout.spread([s for s in strip_list if s.name == "pair"]))
+    strips.plan(next(s for s in strip_list if s.name == "tail"))
+    return {s.name: s for s in strip_list}, nets
+
+
+def test_every_dummy_has_all_terminals_on_its_rail(planned):
+    by_name, _ = planned
+    for s in by_name.values():
+        dummies = [net for _, net, dummy in s.gates if dummy]
+        assert dummies and set(dummies) == {s.rail}
+        assert {net for _, _, net, island in s.columns if island is None} == {s.rail}
+
+
+def test_both_sides_of_a_matched_strip_carry_the_same_dummies(planned):
+    by_name, _ = planned
+    for name in ("pair", "src", "fcas", "rcas", "sink"):
+        s = by_name[name]
+        xs = sorted(x for x, _, dummy in s.gates if dummy)
+        assert len(xs) == 6
+        assert xs == pytest.approx([-x for x in reversed(xs)], abs=0.01)
+
+
+def test_each_side_has_its_centroid_on_the_centre_line(planned):
+    by_name, _ = planned
+    for name in ("pair", "src", "fcas", "rcas", "sink"):
+        s = by_name[name]
+        for device in {f.device for island in s.islands for f in island.fingers}:
+            xs = []
+            for index, island in enumerate(s.islands):
+                gates = [g for g in s.gates if not g[2]]
+                # gates of an island in drawing order follow its fingers
+                start = sum(len(i.fingers) for i in s.islands[:index])
+                xs += [gates[start + k][0] for k, f in enumerate(island.fingers) if f.device == device]
+            assert sum(xs) / len(xs) == pytest.approx(0.0, abs=0.01), (name, device)
+
+
+def spans(s, net):
+    return [(min(g), max(g)) for g in strips._groups(s, net)]
+
+
+def overlap(a, b):
+    return any(a1 < b2 and b1 < a2 for a1, a2 in a for b1, b2 in b)
+
+
+def test_folding_nodes_never_share_an_x_range_on_their_tracks(planned):
+    by_name, nets = planned
+    fold_a, fold_b = nets["fold"]
+    for name in ("pair", "src", "fcas"):
+        assert not overlap(spans(by_name[name], fold_a), spans(by_name[name], fold_b)), name
+    assert not overlap(spans(by_name["src"], fold_a) + spans(by_name["fcas"], fold_a),
+                       spans(by_name["src"], fold_b) + spans(by_name["fcas"], fold_b))
+
+
+def test_folding_node_and_its_output_leave_the_cascode_on_opposite_sides(planned):
+    by_name, nets = planned
+    fcas = by_name["fcas"]
+    for fold, out in zip(nets["fold"], nets["out"]):
+        assert fcas.exits[fold] != fcas.exits[out]

@@ -297,9 +297,9 @@ def test_deck_on_linear_ota_matches_hand_calculation(tmp_path):
 
 
 def test_deck_on_linear_ota_with_leaky_input_fails(tmp_path):
-    # 20 fA through the 1e15 Ohm path moves vgp by 20 mV
+    # 20 pA through the 1e9 Ohm path moves vgp by 20 mV
     with pytest.raises(BenchError, match="vgp is \\+20"):
-        measure(run_linear_deck(tmp_path, lin_ileak="20f"))
+        measure(run_linear_deck(tmp_path, lin_ileak="20p"))
 
 
 def test_deck_on_linear_ota_with_offset_fails(tmp_path):

@@ -5,7 +5,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from lubeloop import step
+from lubeloop import accept, step
 from lubeloop.settle import SettleError
 from lubeloop.sizing_file import SizingError, read_sizing
 
@@ -41,6 +41,27 @@ def test_step_netlist_adds_the_parasitic_model_on_both_sides():
     assert not any(line.startswith("cw_inp") for line in lines)
     with pytest.raises(SettleError):
         step.netlist(SIZING, {"tail": 1e-15})
+
+
+@pytest.mark.parametrize("own, other", [(22, 33), (33, 22)])
+def test_step_netlist_puts_each_coupling_between_its_nets(own, other):
+    wiring = {"fold": 60e-15, "out": 20e-15, "vg": 5e-15, "fold_fold": 11e-15,
+              "fold_own_out": own * 1e-15, "fold_other_out": other * 1e-15}
+    added = [line for line in step.netlist(SIZING, wiring).splitlines() if line.startswith("cw_")]
+    assert added == ["cw_fold_n fold_n vss 60.00f", "cw_fold_p fold_p vss 60.00f",
+                     "cw_outp outp vss 20.00f", "cw_outn outn vss 20.00f",
+                     "cw_inp inp vss 5.00f", "cw_inn inn vss 5.00f",
+                     "cw_ff fold_n fold_p 11.00f",
+                     f"cw_own_n fold_n outn {own:.2f}f", f"cw_own_p fold_p outp {own:.2f}f",
+                     f"cw_other_n fold_n outp {other:.2f}f", f"cw_other_p fold_p outn {other:.2f}f"]
+
+
+def test_zero_couplings_leave_the_netlist_as_it_was():
+    # the committed model's couplings are 0, so the acceptance report's runs are unchanged
+    wiring = accept.read_model()
+    grounded = {key: wiring[key] for key in step.WIRED}
+    assert step.netlist(SIZING, wiring) == step.netlist(SIZING, grounded)
+    assert step.netlist(SIZING, dict(wiring, fold_fold=1e-15)) != step.netlist(SIZING, grounded)
 
 
 def test_hold_run_swaps_the_clocks_and_the_top_plates():
@@ -86,6 +107,36 @@ def test_post_reads_a_written_record_and_fails_on_a_garbled_one(tmp_path, capsys
     printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
     # exp(-(31.0 - 23.4375) / 1) = 0.0519 %
     assert float(printed["error_pct"]) == pytest.approx(100 * math.exp(-(step.READ - step.RISE) / 1e-9), rel=0.01)
+    # a decaying error is largest at the start of the window: exp(-(30.5 - 23.4375) / 1) = 0.0856 %
+    first = step.READ - 0.5e-9
+    assert float(printed["error_max_pct"]) == pytest.approx(100 * math.exp(-(first - step.RISE) / 1e-9), rel=0.01)
     (tmp_path / "step.txt").write_text("time v(outp)\n1 x\n")
     assert step.post([str(tmp_path)]) == 1
     assert step.post([str(tmp_path / "none")]) == 1
+
+
+
+def record_with_tail(share, tail_tau=30e-9):
+    """A step from 0 to 0.6 V at the rise of phi2 of cycle 2: a 1 ns main part, and the given
+    share of it left to a slow tail."""
+    time = np.linspace(0, step.HOLD, 40001)
+    after = np.clip(time - step.RISE, 0, None)
+    rest = (1 - share) * np.exp(-after / 1e-9) + share * np.exp(-after / tail_tau)
+    return time, np.where(time > step.RISE, 0.6 * (1 - rest), 0.0)
+
+
+def tail_drift_pct(share, tail_tau=30e-9):
+    """What the tail moves over the last 10 ns of the hold, in % of the step, by hand."""
+    late, end = step.HOLD - 10e-9 - step.RISE, step.HOLD - step.RISE
+    return 100 * share * (math.exp(-late / tail_tau) - math.exp(-end / tail_tau))
+
+
+@pytest.mark.parametrize("share, moves", [(0.0015, False), (0.002, True)])
+def test_hold_that_still_moves_just_inside_and_past(share, moves):
+    # 0.0088 % and 0.0118 % of the step over the last 10 ns, against 0.01 %
+    assert (tail_drift_pct(share) > step.SETTLED_PCT) == moves
+    if moves:
+        with pytest.raises(SettleError, match="still moves"):
+            step.error_of(*record_with_tail(share))
+    else:
+        assert step.error_of(*record_with_tail(share))[0] > 0

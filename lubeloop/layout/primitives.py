@@ -72,9 +72,15 @@ def cut_centres(start, stop, size, pitch, enclosure):
     count = column_count(stop - start, size, pitch, enclosure)
     if count == 0:
         raise ValueError(f"no {size} um cut fits between {start} and {stop}")
-    span = (count - 1) * pitch
-    first = (start + stop) / 2 - span / 2
-    return [snap(first + k * pitch) for k in range(count)]
+    # the first centre goes on the grid and the rest follow at the exact pitch, so that rounding
+    # never brings two cuts closer than the pitch
+    while count:
+        span = (count - 1) * pitch
+        first = snap((start + stop) / 2 - span / 2)
+        if first - size / 2 >= start + enclosure - 1e-9 and first + span + size / 2 <= stop - enclosure + 1e-9:
+            return [round(first + k * pitch, 3) for k in range(count)]
+        count -= 1
+    raise ValueError(f"no {size} um cut fits between {start} and {stop}")
 
 
 # finger rows
@@ -261,11 +267,21 @@ def draw_row(canvas, row):
 
 # tap rings
 
+# Taps are contacted every 1.7 um rather than at the cut pitch. The sign-off extraction keeps
+# every cut as a resistor, and dense rings put tens of thousands of resistors on the rails,
+# which slowed the extracted OTA's transient about eightfold.
+TAP_CUT_PITCH = 1.7
+STUB_HEIGHT = 1.2
 
-def draw_tap_ring(canvas, kind, x1, y1, x2, y2, net):
-    """A contacted tap ring whose inner edge is the given box; returns its met2 bus.
 
-    kind "p" is a substrate tie (tap in psdm), kind "n" a well tie (tap in nsdm).
+def draw_tap_ring(canvas, kind, x1, y1, x2, y2, net, bus=True, stub_y=None, rail=0.0):
+    """A contacted tap ring whose inner edge is the given box; returns its met2 bus and outer box.
+
+    kind "p" is a substrate tie (tap in psdm), kind "n" a well tie (tap in nsdm). With bus
+    False the top side gets no met2, so that wires can cross the ring there, and the bus
+    returned is a short met2 stub on the right side at stub_y (the middle if not given), tied
+    down by one via1. rail widens the met1 of the bottom, top and right sides outward by that
+    much, which carries a large cell's supply current to the channel with little drop.
     """
     width = R["tap_width"]
     ox1, oy1, ox2, oy2 = x1 - width, y1 - width, x2 + width, y2 + width
@@ -291,22 +307,35 @@ def draw_tap_ring(canvas, kind, x1, y1, x2, y2, net):
     mid_y1, mid_y2 = y1 - width / 2, y2 + width / 2
 
     # horizontal sides
-    for cy in (mid_y1, mid_y2):
-        for cx in cut_centres(mid_x1 - li_half, mid_x2 + li_half, R["licon"], R["licon_pitch"], R["li_enc"]):
+    for cy, below, above in ((mid_y1, rail, 0.0), (mid_y2, 0.0, rail)):
+        for cx in cut_centres(mid_x1 - li_half, mid_x2 + li_half, R["licon"], TAP_CUT_PITCH, R["li_enc"]):
             square(canvas, "licon", cx, cy, R["licon"])
         canvas.box("li", mid_x1 - li_half, cy - li_half, mid_x2 + li_half, cy + li_half)
-        for cx in cut_centres(mid_x1 - li_half, mid_x2 + li_half, R["mcon"], R["mcon_pitch"], R["li_enc"]):
+        for cx in cut_centres(mid_x1 - li_half, mid_x2 + li_half, R["mcon"], TAP_CUT_PITCH, R["li_enc"]):
             square(canvas, "mcon", cx, cy, R["mcon"])
-        canvas.box("met1", mid_x1 - m1_half, cy - m1_half, mid_x2 + m1_half, cy + m1_half)
+        canvas.box("met1", mid_x1 - m1_half, cy - m1_half - below, mid_x2 + m1_half + rail, cy + m1_half + above)
     # vertical sides, cuts kept clear of the corners
     clear = R["licon"] + R["licon_space"]
     for cx in (mid_x1, mid_x2):
-        for cy in cut_centres(mid_y1 + clear, mid_y2 - clear, R["licon"], R["licon_pitch"], 0.0):
+        for cy in cut_centres(mid_y1 + clear, mid_y2 - clear, R["licon"], TAP_CUT_PITCH, 0.0):
             square(canvas, "licon", cx, cy, R["licon"])
         canvas.box("li", cx - li_half, mid_y1 - li_half, cx + li_half, mid_y2 + li_half)
-        for cy in cut_centres(mid_y1 + clear, mid_y2 - clear, R["mcon"], R["mcon_pitch"], 0.0):
+        for cy in cut_centres(mid_y1 + clear, mid_y2 - clear, R["mcon"], TAP_CUT_PITCH, 0.0):
             square(canvas, "mcon", cx, cy, R["mcon"])
-        canvas.box("met1", cx - m1_half, mid_y1 - m1_half, cx + m1_half, mid_y2 + m1_half)
+        outward = rail if cx == mid_x2 else 0.0
+        canvas.box("met1", cx - m1_half, mid_y1 - m1_half - rail, cx + m1_half + outward, mid_y2 + m1_half + rail)
+
+    if not bus:
+        # a tall stub with a column of vias, because the whole supply current of the ring
+        # leaves through it
+        cy = (mid_y1 + mid_y2) / 2 if stub_y is None else stub_y
+        bottom, top = cy - STUB_HEIGHT / 2, cy + STUB_HEIGHT / 2
+        cx = mid_x2 + rail / 2
+        half = R["via1"] / 2 + R["via1_enc"]
+        canvas.box("met2", cx - half, bottom, cx + half, top)
+        for vy in cut_centres(bottom, top, R["via1"], R["via1"] + R["via1_space"] + 0.03, R["via1_enc"]):
+            via1_at(canvas, cx, vy)
+        return Bus(net, bottom, top, cx - half, cx + half), (ox1, oy1, ox2, oy2)
 
     # met2 over the top side, tied down along its length
     bottom, top = mid_y2 - BUS_WIDTH / 2, mid_y2 + BUS_WIDTH / 2
@@ -329,7 +358,7 @@ def draw_tap_strip(canvas, kind, x1, x2, row):
     canvas.box("psdm" if kind == "p" else "nsdm", x1, bottom - enc, x2, top + enc)
     cy = (bottom + top) / 2
     li_half = R["licon"] / 2 + R["li_enc"]
-    for cx in cut_centres(x1, x2, R["licon"], R["licon_pitch"], R["li_enc"] + 0.1):
+    for cx in cut_centres(x1, x2, R["licon"], TAP_CUT_PITCH, R["li_enc"] + 0.1):
         square(canvas, "licon", cx, cy, R["licon"])
     reach = R["tap_width"] / 2
     canvas.box("li", x1 - reach, cy - li_half, x2 + reach, cy + li_half)
@@ -349,7 +378,8 @@ def route_channel(canvas, buses, x_start, order, ports=(), label_y=None):
     """Join every bus of a net with one vertical met3 track in a channel right of x_start.
 
     buses: every Bus of the cell.  order: nets in track order, left to right.
-    Each bus is extended in met2 to its own track and joined there by a via2.
+    Each bus is extended in met2 to its own track, from whichever side of the channel it lies
+    on, and joined there by a via2.
     Port nets get a met3 label and pin on their track.  Returns the track x of
     each net and the channel's right edge.
     """
@@ -365,12 +395,27 @@ def route_channel(canvas, buses, x_start, order, ports=(), label_y=None):
     enc = R["via2"] / 2 + R["via2_enc_met2"]
     for net, group in by_net.items():
         tx = tracks[net]
+        placed, vias = [], []
         for bus in group:
-            canvas.box("met2", bus.x_right - 0.01, bus.y_bottom, tx + enc, bus.y_top)
-            via2_at(canvas, tx, (bus.y_bottom + bus.y_top) / 2)
-        centres = [(b.y_bottom + b.y_top) / 2 for b in group]
-        low = min(centres) - R["via2"] / 2 - R["via2_enc_met3"]
-        high = max(centres) + R["via2"] / 2 + R["via2_enc_met3"]
+            x1, x2 = extension(bus, tx, enc)
+            canvas.box("met2", x1, bus.y_bottom, x2, bus.y_top)
+            cy = (bus.y_bottom + bus.y_top) / 2
+            # buses of one net that come closer on the track than the met2 space are joined
+            # there, and share a via2 where two would be too close
+            for bottom, top in placed:
+                if max(bottom, bus.y_bottom) - min(top, bus.y_top) < R["met2_space"] + 0.01:
+                    canvas.box("met2", tx - enc, min(bottom, bus.y_bottom), tx + enc, max(top, bus.y_top))
+            placed.append((bus.y_bottom, bus.y_top))
+            # a tall bus gets a column of via2 on the track
+            rows = [cy] if bus.y_top - bus.y_bottom < 0.8 else \
+                cut_centres(bus.y_bottom, bus.y_top, R["via2"], R["via2"] + R["via2_space"] + 0.03,
+                            R["via2_enc_met2"])
+            for vy in rows:
+                if all(abs(vy - other) >= R["via2"] + R["via2_space"] for other in vias):
+                    via2_at(canvas, tx, vy)
+                    vias.append(vy)
+        low = min(vias) - R["via2"] / 2 - R["via2_enc_met3"]
+        high = max(vias) + R["via2"] / 2 + R["via2_enc_met3"]
         if high - low < 1.0:
             high = low + 1.0
         canvas.box("met3", tx - TRACK_WIDTH / 2, low, tx + TRACK_WIDTH / 2, high)
@@ -383,3 +428,12 @@ def route_channel(canvas, buses, x_start, order, ports=(), label_y=None):
             raise ValueError(f"port {net} has no bus")
     right = x_start + len(order) * TRACK_PITCH
     return tracks, right
+
+
+def extension(bus, track_x, enclosure):
+    """x span of the met2 that takes a bus to its channel track, from the side the bus lies on."""
+    if bus.x_right <= track_x:
+        return bus.x_right - 0.01, track_x + enclosure
+    if bus.x_left >= track_x:
+        return track_x - enclosure, bus.x_left + 0.01
+    raise ValueError(f"bus of {bus.net} straddles its track at x = {track_x}")

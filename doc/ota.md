@@ -33,7 +33,7 @@ We use the NMOS pair. A PMOS pair needs about 2.1 mm of width at L = 0.35 um for
 
 ## The joint sizer
 
-`lubeloop/ota_sizer.py` reads `design/requirements.toml` (Cs, Ci, OSR, the flicker allowance), the gm/ID tables and the parasitic model `design/ota_wiring.toml` (60 fF of wiring on each folding node and 20 fF on each output, the target of the next layout). A bad requirements file, table or model stops it with a message that names the file and the fault.
+`lubeloop/ota_sizer.py` reads `design/requirements.toml` (Cs, Ci, OSR, the flicker allowance), the gm/ID tables and the parasitic model `design/ota_wiring.toml` (60 fF of wiring on each folding node and 20 fF on each output, the target of the next layout). The model also has the coupling of the folding nodes to each other, to their own outputs and to the other outputs; these are 0 until the redrawn layout has been extracted. Every file of the model must have both tables with every key, so an older file without the couplings is refused. A bad requirements file, table or model stops it with a message that names the file and the fault.
 
 A point of the search is a structure and two currents. The currents are the pair current per input device and the folded-branch current. The structure is the length and gm/ID of every role (pair, folding source, folding cascode, return cascode, the NMOS sources tail, sink and cmfb, the reference diode), the headroom that each bias diode gives the current source under its cascode, the bias-branch current, the density of the PMOS bias cascodes against fcas, and the output common mode, each from a short list (`CHOICES`). `build()` turns a point into sizes from the tables at tt 27 C: each main device and its bias device share L and finger width, the finger width is the widest that keeps each mirrored current within 3 % of its target (10 % for the sink, whose share the common-mode loop trims), and the diodes are sized for their VGS. Two choices are left to the designer, with their reasons in the code: half of each sink is under cmc (the plan asks at least 30 %; half gives the common-mode loop more gain and lets sink and cmfb share one size), and the lengths and densities of the search's start.
 
@@ -155,7 +155,7 @@ Both loop margins hold after extraction, but the step misses: 1.07 % is left at 
 
 ## Corner check
 
-`python3 -m lubeloop.corners design/ota.toml` predicts from the gm/ID tables alone, at all nine points, every row the OTA must hold in the integrator, and writes one line per point with the reason of each failure (`make corners` writes `design/ota_corners.txt`). It solves the node levels of the bias network and of the signal path with the body effect of every stacked device, then takes A0 from the two cascoded output resistances, beta and the effective load in both phases, the crossover and margin of the phase-2 and hold loops as two-pole loops (the output and the folding node), the noise of the plan's expression with the tables' gamma of every current source, and the supply current. The network comes from `design/requirements.toml` with 0.15 pF outside and 0.05 pF of Cc on each output, and the wiring from the parasitic model `design/ota_wiring.toml`. A lookup outside the tables is a failed row that names the device, the point and the axis. The sizer uses it as its screen, calibrated on simulation; alone it keeps its own limits, with 50 mV of VDS over VDSAT.
+`python3 -m lubeloop.corners design/ota.toml` predicts from the gm/ID tables alone, at all nine points, every row the OTA must hold in the integrator, and writes one line per point with the reason of each failure (`make corners` writes `design/ota_corners.txt`). It solves the node levels of the bias network and of the signal path with the body effect of every stacked device, then takes A0 from the two cascoded output resistances, beta and the effective load in both phases, the crossover and margin of the phase-2 and hold loops as two-pole loops (the output and the folding node), the noise of the plan's expression with the tables' gamma of every current source, and the supply current. The network comes from `design/requirements.toml` with 0.15 pF outside and 0.05 pF of Cc on each output, and the wiring from the parasitic model `design/ota_wiring.toml`. The couplings enter as loads of the differential half circuit. A capacitor C between the folding nodes counts as 2C on each, because they move in opposite directions. A capacitor from a folding node to an output adds C to the folding node. Its current comes from the output, and the cascode passes most of it (the share gm/(gm + g_fold)) on to the output that moves with that folding node. The output load therefore drops by that share for the own output and rises by it for the other output, which moves the other way. The zero that such a capacitor leaves near gm/C is not in the two-pole model. On the committed sizing at tt 27 C, 40 fF to the own output lowers the check's phase-2 crossover by 1.3 % (1.7 % in the loopgain bench), and 40 fF to the other output lowers it by 11 % (10 %). A lookup outside the tables is a failed row that names the device, the point and the axis. The sizer uses it as its screen, calibrated on simulation; alone it keeps its own limits, with 50 mV of VDS over VDSAT.
 
 For the committed sizing the check fails at 7 of the 9 points, on its 50 mV margin (m_sink and mb_nsink by 1 to 4 mV at most points, mb_pcas at 2 mV at ff 125 C), its input capacitance (0.152 pF against 0.15 pF at -40 C), its swing at ff 125 C (0.133 V) and its 120 MHz crossover at ss 125 C (118 MHz). Against the sizer's acceptance runs of the same sizing (`tests/test_corners.py`, the loopgain bench's network with the parasitic model on both sides):
 
