@@ -163,7 +163,7 @@ The plan was revised when the first OTA came back too slow after extraction, and
    * - E1
      - The input gm was taken as 2 pi fc C_Leff/beta with 0.05 pF for the OTA's own output and no loss at the folding node. In a half circuit the output devices add 0.08 to 0.10 pF and the folding source's conductance takes 12 to 18 % of the signal current, so 160 MHz would cost about 200 uA per input device.
      - The sizer closes on a simulated step of the sized OTA in the phase-2 network, and the load counts the OTA's own output devices.
-     - Partly: the joint sizer (``python3 -m lubeloop.ota_sizer``, ``design/ota_search.txt``) accepts a point only on ``lubeloop.accept``, whose step run puts the sized schematic, with the kit's junctions and the parasitic model, in the phase-2 network with the port timing and the budget's switch resistances (``design/ota_accept.txt``); no gm formula sizes the pair. The sign-off run's ``ota_step`` bench reads the same step on the extracted cell: 1.07 % at ss 125 C in the first OTA's channel floorplan against 0.174 % on the schematic with the parasitic model, so the layout's wiring, not the sizing, misses the settling row there (the signal-following floorplan is the next issue).
+     - Partly: the joint sizer (``python3 -m lubeloop.ota_sizer``, ``design/ota_search.txt``) accepts a point only on ``lubeloop.accept``, whose step run puts the sized schematic, with the kit's junctions and the parasitic model, in the phase-2 network with the port timing and the budget's switch resistances (``design/ota_accept.txt``); no gm formula sizes the pair. The sign-off run's ``ota_step`` bench reads the same step on the extracted cell: 1.07 % at ss 125 C in the first OTA's channel floorplan, and 0.298 % on the signal-following floorplan with RC extraction, against 0.229 % on the schematic with the parasitic model calibrated on that extraction.
    * - E2
      - A PMOS cascode at L = 1 um puts the folding pole under 0.2 GHz, while at 0.5 um a half circuit gives only 44.6 to 47.7 dB of A0.
      - DC gain at all nine points is searched together with the folding pole, with a target of 47 dB in the full-cell run; a longer PMOS source and gain-boosted PMOS cascodes are compared.
@@ -171,7 +171,7 @@ The plan was revised when the first OTA came back too slow after extraction, and
    * - E3
      - In phase 1 Cs leaves the virtual ground, beta rises to about 0.57, and with a 1 um cascode the hold loop has 15 to 22 degrees of margin and rings for 10 to 17 % at the end of phi1.
      - A hold-loop bench at all nine points, with at least 40 degrees and ringing under 0.1 % before phi1 falls.
-     - Partly: the sizer's acceptance has the hold loop (the loopgain bench with Cs at 1 fF) and the ringing (the hold run of ``benches/ota_step.sp``, read when phi1 falls) at all nine points on the schematic, and the sign-off run has the hold loop on the extracted cell (the loopgain bench with Cs at 1 fF, 41.5 to 49.2 degrees over the nine points in the channel floorplan).
+     - Partly: the sizer's acceptance has the hold loop (the loopgain bench with Cs at 1 fF) and the ringing (the hold run of ``benches/ota_step.sp``, read when phi1 falls) at all nine points on the schematic, and the sign-off run has the hold loop on the extracted cell (the loopgain bench with Cs at 1 fF, 44.2 to 55.3 degrees over the nine points on the signal-following floorplan).
    * - E4
      - A two-pole loop at 160 MHz and 60 degrees settles to 0.5 % only after 6.34 ns and leaves 0.76 % at 5.71 ns; at 65 degrees it leaves 0.22 %.
      - Settling is budgeted from the two-pole step response, with a phase-2 margin of 65 to 76 degrees.
@@ -180,3 +180,53 @@ The plan was revised when the first OTA came back too slow after extraction, and
      - Reference switches sized for 0.2 ns of RC with a 26.6 fF unit need 2.7 um of PMOS and 1 um of NMOS, and 31 units toggling every period draw 41 to 62 uA against the 20 to 35 uA budgeted.
      - The switches are sized from the RC window at the worst corner and their toggled capacitance is in the supply budget (30 to 60 uA).
      - Not covered yet: the switch sizing and the supply bench come with the integrator cell.
+
+Findings from the second extraction, and the review after them
+---------------------------------------------------------------
+
+The joint sizer's OTA, extracted in the channel floorplan, left 1.07 % of the step at ss 125 C. Variants of that extracted netlist found three causes (F1 to F3), and a review of the revised plan found six more cases between the parts (G1 to G6). The figures in the failing cases are those of the plan's review.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 30 30
+
+   * - id
+     - failing case
+     - fix
+     - test or run, and status
+   * - F1
+     - Each row's end dummies were tied to the net at the row's end, so eight PMOS dummies hung on fold_n and none on fold_p. LVS drops a device whose terminals share one net and passes.
+     - Dummies on a diffusion of their own, every terminal on the rail of their well; both sides of a matched row carry the same dummies.
+     - Covered: ``lubeloop/layout/strip.py`` draws each island's dummies so; ``tests/test_layout.py`` checks that every dummy of the signal path has gate, drain and source on its rail and that the dummies of each strip lie symmetric about the centre; the sign-off run's ``extraction`` bench counts every extracted transistor that matches no schematic device and is no rail dummy, and the binding row ``ota_stray_devices`` (at most 0) reads 0 on the redrawn cell (``tests/test_extraction.py`` has a shorted device on fold_n and a dummy with its gate on vbp as strays).
+   * - F2
+     - Magic found 70.5 fF between the folding nodes, 45 fF from each to its own output and 25 fF to the other output, which the sizer's model did not have.
+     - The folding-node wires never run beside each other or beside their own output; the model carries the three couplings, calibrated on the extraction.
+     - Covered: in the redrawn cell a folding node and its output leave the cascode on opposite sides and the two folding nodes never share an x range (``tests/test_layout.py``); the extraction reads 0.2, 9.7 and 0.1 fF; ``design/ota_wiring.toml`` has the couplings, the acceptance runs put them in the schematic, and ``tests/test_wiring_model.py`` holds the model within 25 % of the committed extraction, which ``.ci/run`` compares with every run.
+   * - F3
+     - A step error read at one instant moves with the phase of the residual ringing, and can pass only because the ringing crosses zero at the read.
+     - The step bench also prints the largest error over the last 0.5 ns before the read, as a stretch row.
+     - Covered for the OTA: ``ota_step.error_max_pct`` (``ota_step_error_max``), 0.46 % at ss 125 C beside 0.30 % at the read; ``tests/test_settle.py`` checks it on ringing that crosses zero at the read and against the closed-form two-pole step. The integrator's settle bench is a later issue.
+   * - G1
+     - A dummy whose gate sits on the rail but whose diffusion is shared with the row is an extra device to LVS.
+     - Dummies behind a break on a diffusion of their own.
+     - Covered: LVS of the redrawn cell passes (25 devices, 9 ports) with every dummy on its own diffusion.
+   * - G2
+     - The benches as first written need about 95 minutes on two cores on the extracted integrator.
+     - A budget in simulated time for every bench, the sign-off within 45 minutes on two cores.
+     - Partly: the OTA step deck's hold was cut from 200 ns to 50 ns after the read when the RC extraction made it slower, with a check that the output has stopped moving; the integrator's budget table comes with its benches.
+   * - G3
+     - A clocked open-loop psrr transient walks off within one period of the supply tone.
+     - The psrr bench holds the integrator in phase 2 with the clocks stopped.
+     - Not covered yet: the psrr bench is a later issue.
+   * - G4
+     - Integrating the OTA's .noise density over the band alone misses the thermal noise that sampling folds in.
+     - The thermal density over all frequencies, divided by OSR; the flicker part over the band.
+     - Partly: the sizer's noise run integrates the sampled noise from 1 kHz to 100 GHz and divides by OSR; the integrator's noise bench is a later issue.
+   * - G5
+     - ngspice's trnoise does not repeat, so a check held to 10 % fails about one run in three.
+     - trrandom or a numpy PWL with a fixed seed, and a cycle count from a stated false-fail rate.
+     - Not covered yet: the transient-noise check is a later issue.
+   * - G6
+     - An ideal clock source gets a gate's charge back, so its average current hides the driver cost.
+     - The supply bench prints the clock frequency times the rising-edge charge.
+     - Not covered yet: the supply bench is a later issue.

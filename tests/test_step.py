@@ -57,8 +57,8 @@ def test_step_netlist_puts_each_coupling_between_its_nets(own, other):
 
 
 def test_zero_couplings_leave_the_netlist_as_it_was():
-    # the committed model's couplings are 0, so the acceptance report's runs are unchanged
-    wiring = accept.read_model()
+    # a model whose couplings are 0 writes the netlist of a model without them
+    wiring = dict(accept.read_model(), fold_fold=0.0, fold_own_out=0.0, fold_other_out=0.0)
     grounded = {key: wiring[key] for key in step.WIRED}
     assert step.netlist(SIZING, wiring) == step.netlist(SIZING, grounded)
     assert step.netlist(SIZING, dict(wiring, fold_fold=1e-15)) != step.netlist(SIZING, grounded)

@@ -45,7 +45,7 @@ The DC operating point is open loop for the differential mode, because the feedb
 
 The step deck puts the OTA in the phase-2 network with the port timing and reads how much of a full-scale differential step is left at the falling edge of phi2. `python3 -m lubeloop.step design/ota.toml --corner ss --temp 125` writes the OTA from the sizing file (every finger a kit device with the junctions of a drawn finger), runs the deck and prints the error. It uses the schematic, not the extraction.
 
-Each side has Cs with its bottom plate switched to vcmi in phase 1 and to the virtual ground in phase 2, and its top plate moved by a source at each phi2 rising edge, as the DAC does. Both switches in series with Cs have 133 Ohm, the 0.2 ns of RC that the budget allows with 0.75 pF. Two cycles run: the first takes the differential output from 0 to -0.3 V, the second across the whole range to +0.3 V, and phi2 of the second cycle stays high for a hold that ends 50 ns after the read. The error is read at the falling edge of phi2 (31.0 ns) against the value at the end of the hold (81.25 ns), so finite gain is not counted, and taken in % of the step from just before phi2 rose (`lubeloop/settle.py`). A run whose output still moves by 0.01 % of the step or more over the last 10 ns of the hold fails with that reason, because then the end of the hold is not the settled value. The hold was 200 ns until the extracted cell was simulated with wire resistance, which made each run about three times slower; on the RC extraction at ss 125 C the value at 81.25 ns lies within 0.003 % of the value at 231.25 ns. The post script also prints `error_max_pct`, the largest error over the 0.5 ns that end at the read, so that ringing which happens to cross zero at the read cannot pass for settled (design review F3). The loads are the 0.15 pF outside and Cc of 0.05 pF on each output. Cc goes to ground here, because a capacitor onto the node that the common-mode stand-in drives stalls the transient at every switch edge, and for a differential step cmc stays quiet. The stand-in is cmc = v(cmb) + (output common mode - vcm), of unit gain as the toolchain notes found stable. The deck runs with Gear integration: with the trapezoidal rule some sizings stalled at a clock edge while both switches were open ("timestep too small" at a source branch); on the first OTA both methods read the same error to 0.001 % (0.4059 and 0.4060 % at ss 125 C).
+Each side has Cs with its bottom plate switched to vcmi in phase 1 and to the virtual ground in phase 2, and its top plate moved by a source at each phi2 rising edge, as the DAC does. Both switches in series with Cs have 133 Ohm, the 0.2 ns of RC that the budget allows with 0.75 pF. Two cycles run: the first takes the differential output from 0 to -0.3 V, the second across the whole range to +0.3 V, and phi2 of the second cycle stays high for a hold that ends 50 ns after the read. The error is read at the falling edge of phi2 (31.0 ns) against the value at the end of the hold (81.25 ns), so finite gain is not counted, and taken in % of the step from just before phi2 rose (`lubeloop/settle.py`). A run whose output still moves by 0.01 % of the step or more over the last 10 ns of the hold fails with that reason, because then the end of the hold is not the settled value. The hold was 200 ns until the cell was extracted with wire resistance, which made each run several times slower; on the RC extraction at ss 125 C the value at 81.25 ns lies within 0.003 % of the value at 231.25 ns. The post script also prints `error_max_pct`, the largest error over the 0.5 ns that end at the read, so that ringing which happens to cross zero at the read cannot pass for settled (design review F3). The loads are the 0.15 pF outside and Cc of 0.05 pF on each output. Cc goes to ground here, because a capacitor onto the node that the common-mode stand-in drives stalls the transient at every switch edge, and for a differential step cmc stays quiet. The stand-in is cmc = v(cmb) + (output common mode - vcm), of unit gain as the toolchain notes found stable. The deck runs with Gear integration: with the trapezoidal rule some sizings stalled at a clock edge while both switches were open ("timestep too small" at a source branch); on the first OTA both methods read the same error to 0.001 % (0.4059 and 0.4060 % at ss 125 C).
 
 The hold run of the same deck (`lubeloop.step.ringing`) swaps in the lines marked `*hold:`: phi1 stays high from the start of cycle 2 and phi2 does not rise again, so the OTA stays in its hold loop, with Cs off the virtual ground, from the end of phase 2 of cycle 1 to the end of the run. The ringing is the part of the cycle-1 step that the output still moves after the time at which phi1 of cycle 2 falls (21.44 ns), when the quantizer samples. No source of the hold run has an edge after cycle 1, because a breakpoint in that state, even one that changes no level, stalled the transient at the common-mode source.
 
@@ -67,9 +67,9 @@ The benches take vcmi and the output common mode from the sizing's `[budget]`. A
 
 ## In the sign-off run
 
-`signoff/integrator.toml` runs these benches on the extracted `ota` at the nine points, as stretch rows that gate nothing:
+`signoff/integrator.toml` runs these benches on the RC extraction of `ota` (`parasitics = "rc"`) at the nine points, as stretch rows that gate nothing but one:
 
 - `loopgain`: A0, crossover and margin of the phase-2 loop (`ota_a0`, `ota_ugf`, `ota_pm`), and the same deck with Cs at 1 fF for the hold loop of phase 1 (`ota_hold_ugf`, `ota_hold_pm`, through the row's `at = {cs = ["1f"]}`). The plan's floors are 65 degrees for the phase-2 loop and 40 for the hold loop.
 - `ota_step`: the step deck above, with `benches/ota_step_post.py` (`lubeloop.step.post`) reading its `step.txt` and printing `error_pct` (`ota_step_error`). It is the OTA's share of the settling row; the integrator's own settle bench comes later.
 - `extraction` (`lubeloop/extraction.py`, a command bench with no corners): it reads the extracted netlist of `ota` against the schematic netlist and prints the wiring of the folding nodes, outputs and inputs (every capacitor that touches the net, the RC pieces of a net counted as one), the couplings of the folding nodes to each other and to the outputs, and `stray_devices`, the number of extracted transistors that match no schematic device by model, size and nets and are no dummy with gate, drain and source on the rail of their well. LVS drops a device whose terminals all sit on one net, so a dummy shorted onto a signal net passes LVS while it loads that net (design review F1). `ota_stray_devices` is the one binding row of the OTA, at most 0; the wiring rows are stretch rows. `.ci/run` then checks that `design/ota_extracted.toml`, the committed summary that the parasitic model is tested against, is what the run extracted (2 % on every figure).
-- `cmloop` (`benches/cmloop.sp`, `lubeloop/cmloop.py`): the loop gain of the common-mode loop through cmc. The OTA sits in the phase-2 network of the loopgain bench, and Cc and Csc (0.05 pF each per side, Csc until the integrator's sizing sets it) connect each output to a sense node, which is the capacitive divider of the switched-capacitor CMFB in phase 2. Tian's probe breaks the loop between the sense node and cmc (a 0 V source and a current source into cmc, one AC run each). The sense node has no DC path, so the ideal common-mode loop of the other benches sets its DC level through 1e15 Ohm, which is open at every analysed frequency. The post script prints the loop gain at 10 Hz, the crossover and the margin (`ota_cm_ugf`, `ota_cm_pm`); the plan's floor is 45 degrees. `tests/test_cmloop.py` checks the measure against a single-pole loop worked by hand.
+- `cmloop` (`benches/cmloop.sp`, `lubeloop/cmloop.py`): the loop gain of the common-mode loop through cmc. The OTA sits in the phase-2 network of the loopgain bench, and Cc and Csc (0.05 pF each per side, Csc until the integrator's sizing sets it) connect each output to a sense node, which is the capacitive divider of the switched-capacitor CMFB in phase 2. Tian's probe breaks the loop between the sense node and cmc (a 0 V source and a current source into cmc, one AC run each). The sense node has no DC path, so the ideal common-mode loop of the other benches sets its DC level through 1e9 Ohm, whose pole against the divider lies near 800 Hz, five decades under the crossover. The post script prints the loop gain at 10 Hz, the crossover and the margin (`ota_cm_ugf`, `ota_cm_pm`); the plan's floor is 45 degrees. `tests/test_cmloop.py` checks the measure against a single-pole loop worked by hand.

@@ -33,7 +33,7 @@ We use the NMOS pair. A PMOS pair needs about 2.1 mm of width at L = 0.35 um for
 
 ## The joint sizer
 
-`lubeloop/ota_sizer.py` reads `design/requirements.toml` (Cs, Ci, OSR, the flicker allowance), the gm/ID tables and the parasitic model `design/ota_wiring.toml` (60 fF of wiring on each folding node and 20 fF on each output, the target of the next layout). The model also has the coupling of the folding nodes to each other, to their own outputs and to the other outputs; these are 0 until the redrawn layout has been extracted. Every file of the model must have both tables with every key, so an older file without the couplings is refused. A bad requirements file, table or model stops it with a message that names the file and the fault.
+`lubeloop/ota_sizer.py` reads `design/requirements.toml` (Cs, Ci, OSR, the flicker allowance), the gm/ID tables and the parasitic model `design/ota_wiring.toml`: wiring to the quiet nets on each folding node, output and input, and the coupling of the folding nodes to each other, to their own outputs and to the other outputs. The committed search ran on the first model (60 fF per folding node, 20 fF per output, nothing on the inputs and no coupling); the model is now calibrated on the extraction of the drawn cell (see Layout), and the acceptance below was rerun on it. Every file of the model must have both tables with every key, so an older file without the couplings is refused. A bad requirements file, table or model stops it with a message that names the file and the fault.
 
 A point of the search is a structure and two currents. The currents are the pair current per input device and the folded-branch current. The structure is the length and gm/ID of every role (pair, folding source, folding cascode, return cascode, the NMOS sources tail, sink and cmfb, the reference diode), the headroom that each bias diode gives the current source under its cascode, the bias-branch current, the density of the PMOS bias cascodes against fcas, and the output common mode, each from a short list (`CHOICES`). `build()` turns a point into sizes from the tables at tt 27 C: each main device and its bias device share L and finger width, the finger width is the widest that keeps each mirrored current within 3 % of its target (10 % for the sink, whose share the common-mode loop trims), and the diodes are sized for their VGS. Two choices are left to the designer, with their reasons in the code: half of each sink is under cmc (the plan asks at least 30 %; half gives the common-mode loop more gain and lets sink and cmfb share one size), and the lengths and densities of the search's start.
 
@@ -98,75 +98,97 @@ The committed run (`python3 -m lubeloop.ota_sizer --workers 7`, 498 s on the wor
 
 The sink carries 50 uA by its mirror and the cmfb half the other 40 uA of the branch, so cmc sits about 10 uA of the cmfb half's current below cmb in balance. The sink's mirror has 10 % of tolerance because its finger count steps by 2 fingers of 5 uA each per side.
 
-The acceptance runs of this sizing (`make accept`, `design/ota_accept.txt`, on the work machine):
+The acceptance runs of this sizing on the model calibrated on the layout (`make accept`, `design/ota_accept.txt`, on the work machine):
 
 | point | A0 dB | phase-2 fc MHz | phase-2 PM deg | hold fc MHz | hold PM deg | hold ringing % | least VDS-VDSAT mV | at +-0.15 V mV | supply uA |
 |---|---|---|---|---|---|---|---|---|---|
-| tt -40 C | 51.8 | 136 | 74.2 | 360 | 51.0 | 0.0001 | 35 (m_src_n) | 30 (m_src_n) | 465.9 |
-| tt 27 C | 51.6 | 120 | 71.9 | 314 | 46.2 | 0.0003 | 42 (m_src_n) | 35 (m_src_n) | 477.5 |
-| tt 125 C | 49.4 | 98 | 70.9 | 259 | 43.3 | 0.0140 | 46 (m_src_n) | 23 (m_rcas_n) | 488.5 |
-| ss -40 C | 52.0 | 131 | 74.9 | 349 | 52.4 | 0.0002 | 42 (m_src_n) | 37 (m_src_n) | 458.3 |
-| ss 27 C | 52.0 | 116 | 72.6 | 305 | 47.7 | 0.0009 | 48 (m_src_n) | 42 (m_src_n) | 471.3 |
-| ss 125 C | 50.0 | 95 | 71.7 | 252 | 44.8 | 0.0226 | 52 (m_src_n) | 10 (m_rcas_n) | 483.2 |
-| ff -40 C | 51.6 | 142 | 73.3 | 371 | 49.3 | 0.0001 | 29 (m_src_n) | 24 (m_src_n) | 473.3 |
-| ff 27 C | 51.2 | 124 | 71.0 | 324 | 44.4 | 0.0001 | 36 (m_src_n) | 29 (m_src_n) | 483.7 |
-| ff 125 C | 48.7 | 102 | 70.2 | 267 | 41.8 | 0.0058 | 32 (mb_pcas) | 10 (m_fcas_n) | 494.7 |
+| tt -40 C | 51.8 | 132 | 74.6 | 339 | 52.8 | 0.0001 | 35 (m_src_n) | 30 (m_src_n) | 465.9 |
+| tt 27 C | 51.6 | 116 | 72.3 | 296 | 48.2 | 0.0002 | 42 (m_src_n) | 35 (m_src_n) | 477.5 |
+| tt 125 C | 49.4 | 95 | 71.4 | 244 | 45.4 | 0.0151 | 46 (m_src_n) | 23 (m_rcas_n) | 488.5 |
+| ss -40 C | 52.0 | 127 | 75.3 | 329 | 54.1 | 0.0001 | 42 (m_src_n) | 37 (m_src_n) | 458.3 |
+| ss 27 C | 52.0 | 112 | 73.1 | 288 | 49.5 | 0.0009 | 48 (m_src_n) | 42 (m_src_n) | 471.3 |
+| ss 125 C | 50.0 | 92 | 72.1 | 237 | 46.7 | 0.0240 | 52 (m_src_n) | 10 (m_rcas_n) | 483.2 |
+| ff -40 C | 51.6 | 137 | 73.8 | 350 | 51.2 | 0.0001 | 29 (m_src_n) | 24 (m_src_n) | 473.3 |
+| ff 27 C | 51.2 | 120 | 71.5 | 305 | 46.5 | 0.0002 | 36 (m_src_n) | 29 (m_src_n) | 483.7 |
+| ff 125 C | 48.7 | 99 | 70.7 | 251 | 43.9 | 0.0067 | 32 (mb_pcas) | 10 (m_fcas_n) | 494.7 |
 
-The step at ss 125 C leaves 0.174 % at the falling edge of phi2. The OTA's sampled noise is 35.9 to 36.5 uVrms in band at 125 C, 57.3 uVrms with kT/C of the required 0.742 pF and the 10 uVrms flicker allowance. By slack the binding rows are A0 (48.69 dB at ff 125 C, 4 % over 47 dB), the hold-loop margin (41.8 degrees at ff 125 C) and the noise (57.3 uVrms); the step has half of its limit to spare. Every device is saturated at every point, but the least margins are thin: 29 mV of VDS over VDSAT at the common mode (m_src at ff -40 C) and 10 mV at plus or minus the swing (m_rcas at ss 125 C and m_fcas at ff 125 C). The corner check's own 50 mV margin is therefore not met at 7 of the 9 points (`design/ota_corners.txt`), and mismatch, not simulated here, eats into these margins.
+The step at ss 125 C leaves 0.229 % at the falling edge of phi2 (0.174 % on the first model). The OTA's sampled noise is 37.2 to 37.7 uVrms in band at 125 C, 58.1 uVrms with kT/C of the required 0.742 pF and the 10 uVrms flicker allowance. By slack the binding rows are A0 (48.7 dB at ff 125 C, 4 % over 47 dB), the noise (58.1 uVrms) and the hold-loop margin (43.9 degrees at ff 125 C); the step has a third of its limit to spare. Every device is saturated at every point, but the least margins are thin: 29 mV of VDS over VDSAT at the common mode (m_src at ff -40 C) and 10 mV at plus or minus the swing (m_rcas at ss 125 C and m_fcas at ff 125 C). The corner check's own 50 mV margin is therefore not met at 8 of the 9 points (`design/ota_corners.txt`), and mismatch, not simulated here, eats into these margins.
 
 The gain-boosted option was not sized. The plain point meets the DC-gain row, and the plan adds boosters only where that row needs them. Because A0 is the row with the least slack, boosters might let the PMOS devices shorten and lower the current; the search does not try that, and no booster amplifier is drawn.
 
-The plan's probe of a plain folded cascode (529 uA, 140 MHz at 70 degrees before layout, no wiring) is matched on current: the accepted point draws 495 uA at its worst point with the parasitic model's wiring, and its phase-2 loop crosses at 95 MHz with 71.7 degrees at ss 125 C, which leaves 0.174 % of the step. Its crossover is lower than the probe's, so its settling relies on the margin and on the slewing that the wider tail buys, not on fc.
+The plan's probe of a plain folded cascode (529 uA, 140 MHz at 70 degrees before layout, no wiring) is matched on current: the accepted point draws 495 uA at its worst point with the parasitic model's wiring, and its phase-2 loop crosses at 92 MHz with 72.1 degrees at ss 125 C on the calibrated model, which leaves 0.229 % of the step. Its crossover is lower than the probe's, so its settling relies on the margin and on the slewing that the wider tail buys, not on fc.
 
 
 ## Layout
 
-`python3 -m lubeloop.layout.ota_layout` draws the cell from the sizing file with the primitives in `lubeloop/layout/`, still in the first OTA's floorplan: every matched group is one or more rows of fingers in a common-centroid order (A B B A, or A B C D D C B A for the sinks and cmfb halves), with a dummy finger at each end that is tied to its end column. Rows wider than 40 um are folded into several rows, each a whole number of periods of the pattern. Source and drain buses run in met2 over the diffusion where they fit, gate buses in met2 above each row, and every net has one met3 track in a channel on the right. The NMOS rows sit in a p-tap ring with a p-tap strip under each row, and the PMOS rows in one n-well with an n-tap ring and strips. Every port is labelled on its met3 track. The signal-following floorplan that the parasitic model asks for is the next issue; until then the extracted cell carries the old channel's wiring, which the sign-off's loopgain figures show.
+![layout of the ota cell](ota_layout.png)
 
-The cell is 58.4 by 180.4 um (10538 um2 in Magic's count in the sign-off run), smaller than the first OTA's 12847 um2 but still over the whole integrator's stretch target of 10000 um2. In the sign-off run of the landed main (`signoff run signoff/integrator.toml` on the work machine) DRC and LVS pass (25 devices and 9 ports match), Magic extracts 1779 fF of wiring in the channel floorplan, and the loopgain bench on the extraction gives:
+The picture is drawn from the GDS by `make layout-picture` (`lubeloop/layout/picture.py`). `python3 -m lubeloop.layout.ota_layout` draws the cell from the sizing file with `lubeloop/layout/strip.py` for the signal path and the row primitives of `lubeloop/layout/primitives.py` for the bias network. The cell is 225.2 by 56.0 um, 12616 um2 in Magic's count, wider and flatter than the channel floorplan's 58 by 180 um.
 
-| point | A0 dB | phase-2 fc MHz | phase-2 PM deg |
+### Floorplan
+
+The signal path is three regions stacked in the order the current flows, each in a tap ring of its own:
+
+| region | top strip | bottom strip | tracks between them |
 |---|---|---|---|
-| tt -40 C | 51.8 | 124 | 69.7 |
-| tt 27 C | 51.6 | 109 | 67.6 |
-| tt 125 C | 49.4 | 90 | 67.2 |
-| ss -40 C | 52.0 | 121 | 70.5 |
-| ss 27 C | 52.0 | 107 | 68.4 |
-| ss 125 C | 50.0 | 88 | 67.9 |
-| ff -40 C | 51.6 | 128 | 68.9 |
-| ff 27 C | 51.3 | 112 | 66.8 |
-| ff 125 C | 48.7 | 92 | 66.6 |
+| pair, top | tail (gates cmb at the ring) | input pair (gates inp, inn at the ring, beyond the folding-node track) | tail |
+| folding, middle, in the n-well | folding sources (gates vbp at the ring) | folding cascodes (gate bar vbpc next to the diffusion, outputs leaving downward) | fold_n, fold_p end to end |
+| return, bottom | return cascodes (outputs leaving upward, gate bar vbnc) | sinks and cmfb halves (gate bars cmb and cmc, vss at the ring) | ret_n, ret_p end to end |
 
-Against the schematic with the parasitic model the extraction loses 7 to 9 % of the crossover and 2 to 4 degrees of margin. The same sign-off run has the benches that the next issue asks for, on this extraction (`doc/benches.md`, "In the sign-off run"):
+Every matched pair of devices is one strip split A | B | A along x: side A (fold_n, outn, ret_n and the devices that carry them) sits in two islands, one at each end, and side B in the middle, so both sides have their centroid on the centre line. The A islands of the folding and return regions lie at the same x (66.4 um from the centre), so each output is a short vertical met2 strap from the cascode drains to the return cascode drains. The pair is compact at the centre; its folding nodes leave downward onto one met1 track, side B straight down through a met2 strap to the track between the folding sources and cascodes, side A up to a met4 join in the gap between the two regions and down again at the A islands. The outputs of side A and the return node of side A are joined the same way (met4 in the gap below the folding region, met2 over the sink row). Side A thus carries the longer wires: 74 against 61 fF on the folding nodes and 47 against 35 fF on the outputs.
 
-| point | hold fc MHz | hold PM deg | common-mode fc MHz | common-mode PM deg | step left at phi2 falling % |
-|---|---|---|---|---|---|
-| tt -40 C | 292 | 48.2 | 51 | 89.9 | 0.145 |
-| tt 27 C | 256 | 44.5 | 46 | 89.9 | 0.448 |
-| tt 125 C | 212 | 42.5 | 38 | 90.8 | 1.120 |
-| ss -40 C | 286 | 49.2 | 52 | 90.4 | 0.169 |
-| ss 27 C | 251 | 45.6 | 46 | 90.2 | 0.495 |
-| ss 125 C | 208 | 43.6 | 38 | 91.2 | 1.070 |
-| ff -40 C | 299 | 46.9 | 50 | 89.7 | 0.117 |
-| ff 27 C | 261 | 43.2 | 45 | 89.7 | 0.387 |
-| ff 125 C | 217 | 41.5 | 37 | 90.7 | 1.118 |
+Each source or drain column leaves the diffusion on the side of its net and lands on its net's met1 track, and the pieces of the two sides lie end to end on one track with dummies between them. A folding node and its output leave the cascode on opposite sides, so their wires never run beside each other, and the two folding nodes never share an x range. The columns are li strips, which keeps the coupling between a cascode's neighbouring source and drain columns small; only the tail node is strapped in met1 down every column. That exception comes from the RC extraction: with li columns everywhere the extracted step at ss 125 C left 0.48 %, against 0.20 % for the same layout extracted with capacitance only, and scaling the wire resistance of one group of nets by 0.01 in that netlist gave 0.22 % for the tail alone, 0.45 % for the folding nodes, 0.47 % for the outputs, 0.48 % for the return nodes, 0.48 % for the bias nets, 0.50 % for the rails and 0.42 % for the inputs. The li of the pair's source columns degenerates the pair. With the tail strapped the step leaves 0.30 %.
 
-Both loop margins hold after extraction, but the step misses: 1.07 % is left at ss 125 C, against 0.174 % on the schematic with the parasitic model and the 0.5 % of the settling row. The channel floorplan's wiring (1779 fF in all) is far over the model's 60 fF per folding node and 20 fF per output; the signal-following floorplan of the next issue is to bring it down to the model, and until then this sizing does not settle after layout.
+Every island ends in a dummy on a diffusion of its own, behind a break of 0.27 um, whose gate and both columns reach the ring of its well in li, so no dummy touches a signal net and both sides of a strip carry the same dummies (design review F1 and G1). The bias network is drawn in rows right of a channel of met3 tracks that carries only the bias nets and the supplies; its dummies are tied to the rail too. The rings have their long sides' met1 widened by 0.7 um and leave the cell through a stub with a column of vias, so that the supply drop over the 200 um of the rings stays small (7 mV on vdd and 5 mV on vss at ss 125 C in the operating point of the loopgain bench). Their taps are contacted every 1.7 um rather than at the cut pitch, because the extraction keeps every cut as a resistor.
+
+Ports are labelled on metal in the top cell: inp, inn and cmc on their gate bars, outp and outn on their tracks, and cmb, ibias, vdd and vss on their channel tracks.
+
+### Sign-off of the redrawn cell
+
+In the sign-off run of this layout (`signoff run signoff/integrator.toml -j 6` on the work machine, 5 min 18 s), DRC, LVS (25 devices, 9 ports), extraction with `parasitics = "rc"`, the lock and both faults pass. The extraction bench reads Magic's netlist against the schematic (`design/ota_extracted.toml` is the committed summary of that run):
+
+| net or pair | wiring fF | target fF |
+|---|---|---|
+| fold_n / fold_p | 74.4 / 61.4 | 60 |
+| outn / outp | 46.8 / 35.1 | 30 |
+| inp / inn | 15.9 / 13.7 | |
+| fold_n to fold_p | 0.2 | |
+| folding node to its own output, larger side | 9.7 | |
+| folding node to the other output, larger side | 0.1 | |
+| stray devices (no schematic match, no rail dummy) | 0 | 0, binding |
+
+Both side-A nets and outp miss their targets, fold_p by 1.4 fF. The couplings that F2 of the design review found (70.5 fF between the folding nodes, 45 fF to the own output, 25 fF to the other) are down to 0.2, 9.7 and 0.1 fF, and the eight dummies on fold_n are gone. The parasitic model `design/ota_wiring.toml` is calibrated on this extraction, the mean of the two sides on each net (58 fF per folding node, 31 fF per output, 15 fF per input and 10 fF from each folding node to its output), and `tests/test_wiring_model.py` holds every net of the model within 25 % of the committed summary, which `.ci/run` compares with each run's extraction. The sizing still passes every acceptance row on the calibrated model (above), so the sizer was not rerun.
+
+The benches on the extracted cell in the same run:
+
+| point | A0 dB | phase-2 fc MHz | phase-2 PM deg | hold fc MHz | hold PM deg | common-mode fc MHz | common-mode PM deg | step left at phi2 falling % | largest over the last 0.5 ns % |
+|---|---|---|---|---|---|---|---|---|---|
+| tt -40 C | 51.5 | 135 | 75.5 | 357 | 54.0 | 49 | 90.3 | 0.073 | 0.124 |
+| tt 27 C | 51.4 | 120 | 73.1 | 315 | 48.8 | 44 | 90.6 | 0.081 | 0.137 |
+| tt 125 C | 49.1 | 100 | 72.1 | 262 | 45.6 | 36 | 91.8 | 0.205 | 0.326 |
+| ss -40 C | 51.8 | 131 | 76.2 | 349 | 55.3 | 49 | 91.0 | 0.103 | 0.170 |
+| ss 27 C | 51.8 | 117 | 73.9 | 309 | 50.3 | 44 | 91.2 | 0.120 | 0.198 |
+| ss 125 C | 49.7 | 97 | 72.7 | 256 | 46.9 | 36 | 92.5 | 0.298 | 0.462 |
+| ff -40 C | 51.3 | 140 | 74.7 | 366 | 52.4 | 49 | 89.8 | 0.049 | 0.086 |
+| ff 27 C | 51.0 | 124 | 72.3 | 322 | 47.2 | 43 | 90.1 | 0.050 | 0.087 |
+| ff 125 C | 48.4 | 102 | 71.4 | 268 | 44.2 | 36 | 91.4 | 0.131 | 0.215 |
+
+Every loop holds its floor after extraction (65 degrees in phase 2, 40 in the hold loop, 45 in the common-mode loop), A0 is at least 48.4 dB, and the OTA's share of the settling row, 0.298 % at ss 125 C, is under the 0.5 % of the row; the channel floorplan left 1.07 % there. The largest error over the last 0.5 ns is 0.46 % at ss 125 C, so the read does not fall on a zero crossing of the ringing (design review F3), but it leaves the integrator's own switches and plates little room. Against the schematic with the calibrated model the extraction reads about the same phase-2 crossover (97 against 92 MHz at ss 125 C) and A0 (49.7 against 50.0 dB).
 
 ## Corner check
 
 `python3 -m lubeloop.corners design/ota.toml` predicts from the gm/ID tables alone, at all nine points, every row the OTA must hold in the integrator, and writes one line per point with the reason of each failure (`make corners` writes `design/ota_corners.txt`). It solves the node levels of the bias network and of the signal path with the body effect of every stacked device, then takes A0 from the two cascoded output resistances, beta and the effective load in both phases, the crossover and margin of the phase-2 and hold loops as two-pole loops (the output and the folding node), the noise of the plan's expression with the tables' gamma of every current source, and the supply current. The network comes from `design/requirements.toml` with 0.15 pF outside and 0.05 pF of Cc on each output, and the wiring from the parasitic model `design/ota_wiring.toml`. The couplings enter as loads of the differential half circuit. A capacitor C between the folding nodes counts as 2C on each, because they move in opposite directions. A capacitor from a folding node to an output adds C to the folding node. Its current comes from the output, and the cascode passes most of it (the share gm/(gm + g_fold)) on to the output that moves with that folding node. The output load therefore drops by that share for the own output and rises by it for the other output, which moves the other way. The zero that such a capacitor leaves near gm/C is not in the two-pole model. On the committed sizing at tt 27 C, 40 fF to the own output lowers the check's phase-2 crossover by 1.3 % (1.7 % in the loopgain bench), and 40 fF to the other output lowers it by 11 % (10 %). A lookup outside the tables is a failed row that names the device, the point and the axis. The sizer uses it as its screen, calibrated on simulation; alone it keeps its own limits, with 50 mV of VDS over VDSAT.
 
-For the committed sizing the check fails at 7 of the 9 points, on its 50 mV margin (m_sink and mb_nsink by 1 to 4 mV at most points, mb_pcas at 2 mV at ff 125 C), its input capacitance (0.152 pF against 0.15 pF at -40 C), its swing at ff 125 C (0.133 V) and its 120 MHz crossover at ss 125 C (118 MHz). Against the sizer's acceptance runs of the same sizing (`tests/test_corners.py`, the loopgain bench's network with the parasitic model on both sides):
+For the committed sizing on the calibrated model the check fails at 8 of the 9 points, on its 50 mV margin (m_sink and mb_nsink by 1 to 4 mV at most points, mb_pcas at 2 mV at ff 125 C), its input capacitance (0.152 pF against 0.15 pF at -40 C), its swing at ff 125 C (0.133 V) and its 120 MHz crossover at tt and ss 125 C (118 and 115 MHz). Against the sizer's acceptance runs of the same sizing (`tests/test_corners.py`, the loopgain bench's network with the parasitic model on both sides):
 
 | figure | tt 27 C, check / simulation | ss 125 C, check / simulation | allowed |
 |---|---|---|---|
 | A0 | 51.4 / 51.6 dB | 49.1 / 50.0 dB | 2 dB |
-| phase-2 crossover | 150 / 120 MHz | 118 / 95 MHz | 20 %, missed |
-| hold-loop crossover | 407 / 314 MHz | 319 / 252 MHz | 20 %, missed |
-| phase-2 margin | 71.6 / 71.9 degrees | 71.4 / 71.7 degrees | |
-| hold-loop margin | 47.1 / 46.2 degrees | 46.5 / 44.8 degrees | |
+| phase-2 crossover | 145 / 116 MHz | 114 / 92 MHz | 20 %, missed |
+| hold-loop crossover | 385 / 296 MHz | 302 / 237 MHz | 20 %, missed |
+| phase-2 margin | 72.0 / 72.3 degrees | 71.7 / 72.1 degrees | |
+| hold-loop margin | 48.3 / 48.2 degrees | 47.7 / 46.7 degrees | |
 | supply | 490 / 477.5 uA | 490 / 483.2 uA | 5 % |
 | VDS margins | m_cmfb 34 mV low, mb_pdiode 54 mV high, mb_csrc 35 mV high | m_cmfb 37 mV low, mb_pdiode 53 mV high, mb_csrc 42 mV high, m_rcas 36 mV high | 30 mV, missed |
 
-The check runs 24 to 30 % fast on both crossovers, more than on the first OTA (14 to 20 %); the sizer calibrates it on every simulation (a factor of 0.81 on the phase-2 crossover and 4 degrees off the hold-loop margin in the committed run). The three misses are kept as failing tests, marked as expected failures with these figures.
+The A0 and supply rows read the same on both models; the VDS row is the first model's and was not read again. The check runs 24 to 30 % fast on both crossovers, more than on the first OTA (14 to 20 %); the sizer calibrates it on every simulation (a factor of 0.81 on the phase-2 crossover and 4 degrees off the hold-loop margin in the committed run). The three misses are kept as failing tests, marked as expected failures with these figures. The swapped W and L fault (`tests/faults/swapped_wl.patch`) is a `[[fault]]` of the sign-off run: `make corners-check` reruns the check and fails when its report differs from the committed `design/ota_corners.txt`, and with W and L exchanged every point leaves the tables and the report names that row ("outside the table: nfet_01v8_lvt at tt -40 C: L = 15 ...").
