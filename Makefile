@@ -4,7 +4,7 @@ export PDK_ROOT
 
 .PHONY: all design schematic netlist layout test signoff clean
 
-all: netlist layout
+all: netlist layout schematic-svg
 
 include $(wildcard mk/*.mk)
 

@@ -17,3 +17,17 @@ build/netlist/ota.spice: xschem/ota.sch xschem/ota.sym xschem/xschemrc $(OTA_SIZ
 	rm -f $@
 	xschem $(XSCHEM_FLAGS) -o build/netlist -N ota.spice xschem/ota.sch
 	$(PYTHON) -m lubeloop.xschem --check $@ $(OTA_SIZING) || { rm -f $@; exit 1; }
+
+# pictures of the schematic and the symbol for the docs; xschem draws SVG without a display
+SVG_FLAGS := -q -x --rcfile xschem/xschemrc --tcl 'set dark_colorscheme 0; set undo_type memory'
+
+.PHONY: schematic-svg
+schematic-svg: doc/ota_sch.svg doc/ota_sym.svg
+
+doc/ota_sch.svg: xschem/ota.sch xschem/ota.sym xschem/xschemrc
+	mkdir -p $(HOME)/.xschem
+	xschem $(SVG_FLAGS) --svg --plotfile $@ xschem/ota.sch
+
+doc/ota_sym.svg: xschem/ota.sym xschem/xschemrc
+	mkdir -p $(HOME)/.xschem
+	xschem $(SVG_FLAGS) --svg --plotfile $@ xschem/ota.sym

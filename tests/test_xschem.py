@@ -5,7 +5,7 @@ import tomllib
 
 import pytest
 
-from lubeloop import ota, xschem
+from lubeloop import ota, sheet, xschem
 
 PLACEHOLDER = xschem.PLACEHOLDER
 PDK_ROOT = os.environ.get("PDK_ROOT", "/opt/pdk")
@@ -251,3 +251,79 @@ def test_garbled_toml_fails(tmp_path):
     assert xschem.main([str(path), "--output", str(tmp_path / "xschem")]) == 1
     assert not (tmp_path / "xschem" / "ota.sch").exists()
     assert xschem.main([str(tmp_path / "missing.toml"), "--output", str(tmp_path / "xschem")]) == 1
+
+
+# the drawing
+
+def drawn(text):
+    """Wire nets and label nets of a generated schematic."""
+    wires = set(re.findall(r"^N \S+ \S+ \S+ \S+ \{lab=(\S+)\}", text, re.M))
+    pin_labels = set(re.findall(r"^C \{lab_pin\.sym\} .*lab=(\S+)\}", text, re.M))
+    return wires, pin_labels
+
+
+def test_stacks_are_drawn_with_wires_and_bias_lines_are_labels():
+    text = xschem.schematic("nmos", xschem.read_sizing(xschem.default_sizing())[1], "design/ota.toml")
+    wires, pin_labels = drawn(text)
+    for net in ("fold_n", "fold_p", "outn", "outp", "ret_n", "ret_p", "tail", "bp_mid", "bn_top", "bn_mid"):
+        assert net in wires, net
+    # nodes inside a stack are wires, never a label that jumps across the sheet
+    assert not {"fold_n", "fold_p", "ret_n", "ret_p", "tail", "outp"} & pin_labels
+    assert {"vbp", "vbpc", "vbnc", "cmb", "cmc", "inp", "inn"} <= pin_labels
+
+
+def test_columns_mirror_about_the_centre_line():
+    text = xschem.schematic("nmos", xschem.read_sizing(xschem.default_sizing())[1], "design/ota.toml")
+    places = {m.group(3): (float(m.group(1)), int(m.group(2)))
+              for m in re.finditer(r"^C \{sky130_fd_pr/\S+\} (\S+) \S+ 0 (\d) \{name=(\S+)", text, re.M)}
+    for role in ("src", "fcas", "rcas", "sink", "cmfb"):
+        (xn, flip_n), (xp, flip_p) = places[f"m_{role}_n"], places[f"m_{role}_p"]
+        assert xn == -xp and xn < 0 and (flip_n, flip_p) == (0, 1), role
+    assert places["m_pair_p"][0] == -places["m_pair_n"][0]
+    # the bias network is to the left of every device of the signal path
+    assert max(x for name, (x, _) in places.items() if name.startswith("mb_")) < \
+        min(x for name, (x, _) in places.items() if not name.startswith("mb_"))
+
+
+def test_a_stack_of_devices_that_share_no_node_fails():
+    devices = {d.name: d for d in ota.devices("nmos")}
+    drawing = sheet.Sheet(levels=xschem.LEVELS, vdd_y=xschem.VDD_Y, vss_y=xschem.VSS_Y)
+    texts = {name: "" for name in devices}
+    with pytest.raises(ValueError, match="share no node"):
+        drawing.stack([devices["m_src_n"], devices["m_rcas_p"]], 0, False, [0, 2], texts)
+    with pytest.raises(ValueError, match="does not run from vdd to vss"):
+        drawing.stack([devices["m_fcas_n"], devices["m_rcas_n"]], 0, False, [1, 2], texts)
+
+
+def test_bias_stacks_run_from_vdd_to_vss():
+    stacks, alone = xschem.bias_stacks(ota.devices("nmos"))
+    names = [[d.name for d in chain] for chain in stacks]
+    assert ["mb_psrc", "mb_pcas", "mb_pmir"] in names
+    assert ["mb_nsrc", "mb_nsrcc", "mb_ncas", "mb_nsink"] in names
+    assert [d.name for d in alone] == ["mb_nref"]
+    assert [xschem.stack_levels(chain) for chain in stacks if len(chain) == 3] == [[0, 1, 3]]
+
+
+def test_a_stack_with_nmos_over_pmos_has_no_levels():
+    devices = {d.name: d for d in ota.devices("nmos")}
+    with pytest.raises(ValueError, match="no levels"):
+        xschem.stack_levels([devices["mb_pmir"], devices["mb_pcas"]])
+
+
+def test_kit_pins_other_than_the_sheet_draws_to_fail(monkeypatch):
+    monkeypatch.setattr(sheet, "TOP_PIN", (20, -40))
+    with pytest.raises(ValueError, match="pin"):
+        xschem.schematic("nmos", xschem.read_sizing(xschem.default_sizing())[1], "design/ota.toml")
+
+
+@pytest.mark.parametrize("view, picture", [("ota.sch", "ota_sch.svg"), ("ota.sym", "ota_sym.svg")])
+def test_committed_pictures_are_fresh(tmp_path, view, picture):
+    home = tmp_path / "home"
+    (home / ".xschem").mkdir(parents=True)
+    out = tmp_path / picture
+    subprocess.run(
+        ["xschem", "-q", "-x", "--rcfile", str(xschem.ROOT / "xschem" / "xschemrc"),
+         "--tcl", "set dark_colorscheme 0; set undo_type memory", "--svg", "--plotfile", str(out),
+         str(xschem.ROOT / "xschem" / view)],
+        check=True, env=dict(os.environ, HOME=str(home), PDK_ROOT=PDK_ROOT), capture_output=True, timeout=120)
+    assert out.read_text() == (xschem.ROOT / "doc" / picture).read_text(), f"doc/{picture} is stale, run make schematic-svg"

@@ -29,7 +29,7 @@ RING_MARGIN = 0.6
 REGION_GAP = 2.6
 RAIL = 0.7            # extra met1 on the rings' long sides, outward
 ISLAND_GAP = 0.4          # between the dummies of neighbouring islands
-STRAP = 0.32              # met2 straps and met3 joins
+STRAP = 0.32              # met2 straps
 CHANNEL_GAP = 1.0
 BIAS_GAP = 1.5
 
@@ -316,8 +316,8 @@ def draw_signal_path(canvas, polarity, sizes):
     ret_pieces, fold_pieces, top_pieces = (merged_pieces(p) for p in (ret_pieces, fold_pieces, top_pieces))
 
     # folding nodes: side B straight down from the pair to its piece between sources and
-    # cascodes; side A from each pair island up over to a met3 join in the gap above the
-    # folding region, and from there down at the A islands of the folding region
+    # cascodes; side A from each pair island down to a met4 join in the gap above the folding
+    # region, and from there down again at the A islands of the folding region
     gap_fold = snap((fold_box[3] + top_box[1]) / 2)
     x = common_x(top_pieces[fold_b], fold_pieces[fold_b], 0.0)
     strap(canvas, x, top_tracks[fold_b], fold_tracks[fold_b])
@@ -332,7 +332,7 @@ def draw_signal_path(canvas, polarity, sizes):
     join(canvas, a_pair + a_fold, gap_fold)
 
     # outputs: each island's cascode drains straight down to its return cascode, side A
-    # joined by met3 in the gap between the two regions
+    # joined by met4 in the gap between the two regions
     gap_out = snap((ret_box[3] + fold_box[1]) / 2)
     xs = []
     for upper in fold_pieces[out_a]:

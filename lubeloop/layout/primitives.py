@@ -268,8 +268,8 @@ def draw_row(canvas, row):
 # tap rings
 
 # Taps are contacted every 1.7 um rather than at the cut pitch. The sign-off extraction keeps
-# every cut as a resistor, and dense rings put tens of thousands of resistors on the rails,
-# which slowed the extracted OTA's transient about eightfold.
+# every cut as a resistor: with dense rings the redrawn OTA's RC netlist held 20700 resistors,
+# 18000 of them on the rails, and 14700 with this pitch, which the transient benches pay for.
 TAP_CUT_PITCH = 1.7
 STUB_HEIGHT = 1.2
 

@@ -55,7 +55,7 @@ The unit tests alone:
 python3 -m venv .venv && .venv/bin/pip install -e '.[test]' && .venv/bin/python -m pytest -q
 ```
 
-Before the sign-off, `.ci/run` also checks that `design/requirements.toml` is what the loop gives (`make requirements-check`), and prints the robustness study and the loop benchmark. `.ci/run` writes the sign-off output to `build/signoff.out` and prints `signoff/pending` after it. It fails when pytest runs no test, when a tool is missing from PATH, or when the last line of the sign-off is neither `SIGNOFF PASS` nor `SIGNOFF OPEN`. Sign-off runs on two cores by default (`JOBS=4 bash .ci/run` changes that).
+Before the sign-off, `.ci/run` also checks that `design/requirements.toml` is what the loop gives (`make requirements-check`), and prints the robustness study and the loop benchmark. After the sign-off it checks that `design/ota_extracted.toml`, the committed summary of the OTA's extraction that the sizer's parasitic model is tested against, is what the run extracted (`make extraction-check`). `.ci/run` writes the sign-off output to `build/signoff.out` and prints `signoff/pending` after it. It fails when pytest runs no test, when a tool is missing from PATH, or when the last line of the sign-off is neither `SIGNOFF PASS` nor `SIGNOFF OPEN`. Sign-off runs on two cores by default (`JOBS=4 bash .ci/run` changes that).
 
 ## Locked limits
 

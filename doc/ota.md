@@ -119,6 +119,21 @@ The gain-boosted option was not sized. The plain point meets the DC-gain row, an
 The plan's probe of a plain folded cascode (529 uA, 140 MHz at 70 degrees before layout, no wiring) is matched on current: the accepted point draws 495 uA at its worst point with the parasitic model's wiring, and its phase-2 loop crosses at 92 MHz with 72.1 degrees at ss 125 C on the calibrated model, which leaves 0.229 % of the step. Its crossover is lower than the probe's, so its settling relies on the margin and on the slewing that the wider tail buys, not on fc.
 
 
+## Schematic
+
+![schematic of the ota cell](ota_sch.svg)
+
+`python3 -m lubeloop.xschem` (`make schematic`) writes `xschem/ota.sch` and `xschem/ota.sym` from `lubeloop.ota` and the sizing file, and `make schematic-svg` draws both with xschem into `doc/ota_sch.svg` and `doc/ota_sym.svg`; all four are generated files. The drawing follows the rules of `lubeloop/sheet.py`, which the integrator's schematic is to reuse:
+
+- vdd is a rail across the top of the sheet and vss across the bottom, with their ports at the left ends;
+- devices stand in columns, one column per stack in series between the rails, PMOS devices hung from the top levels and NMOS devices standing on the bottom ones, so that every node inside a stack is a drawn wire with its name on it;
+- the signal runs from left to right, and a column right of the centre line is the mirror image of its partner on the left;
+- ports other than the rails, bias lines, bodies and nets that would cross the sheet are labels.
+
+For the OTA, each side's stack (folding source, folding cascode, return cascode, sink, with the cmfb half beside the sink) is a column at 300 units either side of the centre line, side n on the left. The input pair stands between the columns with each drain wired up to its side's folding node, and the tail below them. The bias network is to the left, a column per stack from vdd to vss (the Sooch branches, the two diodes with their mirrors, the copy of vbp that feeds the vbnc diode), and the reference diode on its own. outp is wired to its port on the right; outn is a label, because its wire would cross the sheet.
+
+The symbol has inp and inn on the left, outp and outn on the right, vdd on top and vss at the bottom, with ibias, cmc and cmb on the bottom edge beside vss, near where the integrator's CMFB network and bias source are drawn. xschem's netlist is checked against the sizing file after every build (`python3 -m lubeloop.xschem --check`), and LVS in the sign-off compares it with the layout.
+
 ## Layout
 
 ![layout of the ota cell](ota_layout.png)
