@@ -26,7 +26,7 @@ First review
      - One reference pair drives the whole of Cs. A sample at u = 0 then steps the output by 1.76 V, far outside the range, so the fit cannot measure charge transfer where the loop actually works.
      - serious
      - Cs is built as the 31-unit DAC, with each thermometer bit gated by phi2 inside the block. The pointer logic stays outside.
-     - LVS of the 31 units per side, the fit bench applying DAC codes next to the input, and the SNDR row. Not covered yet: all three come with the integrator cell.
+     - LVS of the 31 units per side, the fit bench applying DAC codes next to the input, and the SNDR row. Partly: the integrator is drawn with 31 gated units a side and passes LVS in ``signoff run``, and its first transient (``benches/integrator_first.sp``) steps the extracted cell with a fixed code sequence and compares each step with Cs/Ci by hand (``tests/after_signoff/check_first_transient.py``). The fit bench and the SNDR row are later issues.
    * - R3
      - The OTA noise budget counted only the input pair and divided by beta. With the sinks and sources included NF is about 3, and because the charge is kept every cycle, beta belongs in the numerator.
      - serious
@@ -56,17 +56,17 @@ First review
      - With Cs halved in the layout, signoff keeps only nets labelled in the top cell. The Cs plate nets had no label, so the noise script would not find Cs and the fault would go uncaught.
      - serious
      - The shared bottom-plate net of each side is labelled. The noise script sums the MIM capacitance on it and fails with a reason when the label is missing.
-     - The two fault entries (lvs and spec:noise), and a unit test on a netlist fixture without the label. Not covered yet: the integrator layout and the noise bench (``unbuilt:fault:cs_half_lvs``, ``unbuilt:fault:cs_half_noise``).
+     - The two fault entries (lvs and spec:noise), and a unit test on a netlist fixture without the label. Partly: the integrator layout labels bpp and bpn on their met4 tracks in the top cell (``tests/test_integrator_layout.py``), and the ``integrator_wiring`` bench reads the extracted capacitance on them. The noise bench and both fault entries are a later issue (``unbuilt:fault:cs_half_lvs``, ``unbuilt:fault:cs_half_noise``).
    * - R9
      - A native input switch that is open in phase 2, with refn on its plate side, leaks 2 to 8.4 uA into the refn switch at ff 125 C, and the amount depends on the input.
      - minor
      - The switch table was corrected. Every open switch is checked at ff 125 C against the switch that holds its node, a T-switch is allowed, and settling is taken against the circuit's own settled value.
-     - The corner check rows for switch leakage, and the fit's charge-transfer sweep at ff 125 C. Not covered yet: the switch sizing and the fit come with the integrator.
+     - The corner check rows for switch leakage, and the fit's charge-transfer sweep at ff 125 C. Partly: ``lubeloop.integrator_sizer`` checks every open switch at the nine points against the switch that holds its node and widens the holder until the error is at most 0.84 mV (``design/integrator_switches.txt``, ``tests/test_integrator_sizer.py``); the refn switch is sized by that case. The reference switches' own off current at VGS = -0.3 V is not judged, because the tables start at VGS = 0. The fit is a later issue.
    * - R10
      - With the tail at half width and cmc controlling only a small share of the sink current, the outputs run to a rail and a settle measure based on crossings voids the run.
      - minor
      - cmc controls at least 30 % of that current, and the settle bench measures at fixed times.
-     - The tail fault entry. Not covered yet: it comes with the settle bench (``unbuilt:fault:tail_half_width``).
+     - The tail fault entry. Not covered yet: it comes with the settle bench (``unbuilt:fault:tail_half_width``). The sizer checks that cmc sets at least 30 % of the sink current (44 % in ``design/integrator.toml``).
 
 Second review
 -------------
@@ -88,11 +88,11 @@ A second review of the plan (issue 6) added three cases. They change benches and
    * - C2
      - No bench loads the outputs with the next stage, so settling can pass on an unloaded output.
      - The integrator outputs carry a stated external load of 0.15 pF per side (0.1 pF for the next stage's sampling capacitor and 0.05 pF for the quantizer feedforward path). With the block's own CMFB capacitor of 0.05 pF this is the budget's 0.2 pF per side, and the OTA's own junctions and wiring come on top. The sizer and the loopgain, settle and fit benches connect it.
-     - Partly. The loopgain bench connects it (``benches/loopgain.sp``, 0.15 pF from each output to vss and 0.05 pF to cmc), and the first sizing was set with that bench. The settle and fit benches and the joint sizer are later issues (``unbuilt:tool:ota_sizer:external_load`` on ``signoff/pending``).
+     - Partly. The loopgain bench connects it (``benches/loopgain.sp``, 0.15 pF from each output to vss and 0.05 pF to cmc), and the first sizing was set with that bench. The integrator's first transient loads each output with it too (``benches/integrator_first.sp``). The settle and fit benches are later issues.
    * - C3
      - The clocks leave only the 0.25 ns non-overlap between phi1 falling and phi2 rising, which is the time the quantizer and the DWA logic have to produce the DAC code.
      - The port timing lets phi1 fall early, so that a decision time of 2 ns is left before phi2 rises. phi2 keeps its length (half the period less the non-overlap), and phase 1 gives up the time.
-     - Partly: ``design/requirements.toml`` carries the port timing, and the requirements step takes the length of phi2 from it for the slew rate. The clocked benches come with the integrator, and their rows are open on ``signoff/pending`` (``integrator:spec:settling*`` and the other spec rows of the integrator).
+     - Partly: ``design/requirements.toml`` carries the port timing, and the requirements step takes the length of phi2 from it for the slew rate. The integrator's first transient runs with the port timing (``benches/integrator_first.sp``, ``lubeloop/first_transient.py``). The clocked benches of the spec rows come in the next issues, and their rows are open on ``signoff/pending`` (``integrator:spec:settling*`` and the other spec rows of the integrator).
 
 Port timing for C3
 ~~~~~~~~~~~~~~~~~~
@@ -179,7 +179,7 @@ The plan was revised when the first OTA came back too slow after extraction, and
    * - E5
      - Reference switches sized for 0.2 ns of RC with a 26.6 fF unit need 2.7 um of PMOS and 1 um of NMOS, and 31 units toggling every period draw 41 to 62 uA against the 20 to 35 uA budgeted.
      - The switches are sized from the RC window at the worst corner and their toggled capacitance is in the supply budget (30 to 60 uA).
-     - Not covered yet: the switch sizing and the supply bench come with the integrator cell.
+     - Partly: the integrator sizer sizes the reference switches from the RC window at the worst of the nine points and prints the capacitance its gates charge in one period, 1957 fF from vdd at ff 125 C, 150 uA at 64 MHz, over the 30 to 60 uA budgeted (a listed miss in ``tests/test_integrator_sizer.py``, ``doc/integrator.md``). The supply bench is the next issue.
 
 Findings from the second extraction, and the review after them
 ---------------------------------------------------------------

@@ -322,11 +322,23 @@ def model_mismatches(model, figures, tolerance=MODEL_TOLERANCE):
     return misses
 
 
+def net_wiring(netlist, nets):
+    """{NET_ff: every extracted capacitor that touches the net, in fF} for the nets asked."""
+    if not netlist.capacitors:
+        raise ExtractionError(f"{netlist.path}: no capacitor, so this is no extraction")
+    totals, _ = wiring(netlist.capacitors)
+    if missing := [net for net in nets if net not in totals]:
+        raise ExtractionError(f"{netlist.path}: no capacitor touches {', '.join(missing)}")
+    return {f"{net}_ff": totals[net] * 1e15 for net in nets}
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog=f"python3 -m {GENERATOR}")
     parser.add_argument("netlist", help="extracted netlist, as signoff writes it")
-    parser.add_argument("--schematic", required=True, help="xschem netlist of the same cell")
+    parser.add_argument("--schematic", help="xschem netlist of the same cell")
     parser.add_argument("--cell", default=CELL)
+    parser.add_argument("--wiring", nargs="+", metavar="NET",
+                        help="print only the wiring of these nets, with no schematic")
     action = parser.add_mutually_exclusive_group()
     action.add_argument("--write", metavar="FILE", help="write the figures to a summary")
     action.add_argument("--check", metavar="FILE", help="compare the figures with a summary")
@@ -336,6 +348,17 @@ def main(argv=None):
         for problem in problems:
             print(f"{GENERATOR}: {problem}", file=sys.stderr)
         return 1
+
+    if args.wiring:
+        try:
+            figures = net_wiring(read_netlist(args.netlist, args.cell), args.wiring)
+        except (ExtractionError, OSError) as error:
+            return fail([str(error)])
+        for name, value in figures.items():
+            print(f"{name} = {value:.4g}")
+        return 0
+    if not args.schematic:
+        parser.error("--schematic is needed unless --wiring is given")
 
     try:
         report = examine(args.netlist, args.schematic, args.cell)

@@ -1,6 +1,6 @@
 # The build reads the committed design/ota.toml; these targets rerun the sweep and the sizing on request only.
 
-.PHONY: gmid-table design polarity corners corners-check accept
+.PHONY: gmid-table design polarity corners corners-check accept integrator-design integrator-check
 
 gmid-table:
 	$(PYTHON) -m lubeloop.gmid --workers 2
@@ -26,3 +26,11 @@ corners-check:
 # the sizer's acceptance runs of the committed sizing, on the schematic with the parasitic model
 accept:
 	OMP_NUM_THREADS=1 $(PYTHON) -m lubeloop.accept design/ota.toml --workers $(SIZER_WORKERS) --report design/ota_accept.txt
+
+# integrator capacitors, switches and gates from the requirements, design/ota.toml and the tables
+integrator-design:
+	$(PYTHON) -m lubeloop.integrator_sizer
+
+# reruns the integrator sizer and fails when design/integrator.toml or its report differs
+integrator-check:
+	$(PYTHON) -m lubeloop.integrator_sizer --check

@@ -1,10 +1,16 @@
 OTA_SIZING ?= $(firstword $(wildcard design/ota.toml) design/ota.placeholder.toml)
 LAYOUT_SOURCES := $(filter-out lubeloop/layout/picture.py,$(wildcard lubeloop/layout/*.py)) lubeloop/ota.py
 
-layout: build/gds/ota.gds
+INTEGRATOR_SIZING ?= $(firstword $(wildcard design/integrator.toml) design/integrator.placeholder.toml)
+
+layout: build/gds/ota.gds build/gds/integrator.gds
 
 build/gds/ota.gds: $(OTA_SIZING) $(LAYOUT_SOURCES)
 	$(PYTHON) -m lubeloop.layout.ota_layout --sizing $(OTA_SIZING) --out $@
+
+# the integrator's GDS holds its own copy of the ota cell, drawn from the sizing it names
+build/gds/integrator.gds: $(INTEGRATOR_SIZING) $(OTA_SIZING) $(LAYOUT_SOURCES) lubeloop/integrator.py lubeloop/integrator_sizing.py
+	$(PYTHON) -m lubeloop.layout.integrator_layout --sizing $(INTEGRATOR_SIZING) --out $@
 
 .PHONY: layout-picture
 layout-picture: doc/ota_layout.png

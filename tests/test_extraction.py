@@ -252,3 +252,26 @@ def test_command_line(tmp_path):
         cwd=ROOT, capture_output=True, text=True)
     assert done.returncode != 0
 
+
+
+# wiring of named nets alone, as the integrator's bench asks for it
+
+def test_wiring_of_named_nets_by_hand(capsys):
+    assert run(MATCHED, "--wiring", "fold_n", "inp") == 0
+    out = capsys.readouterr().out.splitlines()
+    assert out == ["fold_n_ff = 37", "inp_ff = 2.5"]
+
+
+def test_wiring_of_a_net_with_no_capacitor_fails(capsys):
+    assert run(MATCHED, "--wiring", "fold_n", "nowhere") == 1
+    assert "no capacitor touches nowhere" in capsys.readouterr().err
+
+
+def test_wiring_of_a_missing_file_or_another_cell_fails(tmp_path, capsys):
+    assert run(tmp_path / "missing.spice", "--wiring", "fold_n") == 1
+    assert run(MATCHED, "--cell", "integrator", "--wiring", "fold_n") == 1
+
+
+def test_without_wiring_a_schematic_is_needed():
+    with pytest.raises(SystemExit):
+        run(MATCHED)

@@ -65,6 +65,14 @@ The OTA alone, with two ideal bench loops: one holds the output common mode at v
 
 The benches take vcmi and the output common mode from the sizing's `[budget]`. A run that fails is a failed row named with its point. The limits are the issue's: step under 0.35 % at ss 125 C, phase-2 margin at least 65 degrees and hold margin at least 40 degrees with ringing under 0.1 % at all nine points, A0 at least 47 dB, every device saturated (VDS at least VDSAT) at the common mode and at plus and minus the swing, noise at most 60 uVrms and supply at most 565 uA at every point.
 
+## First transient of the integrator (`benches/integrator_first.sp`)
+
+The first bench of the integrator cell itself is a check of function, not of a specification row. The integrator runs with the port timing, 0.15 pF on each output, both inputs at 0.6 V, refp and refn at 0.9 and 0.3 V, vcm at 0.6 V, vcmi at 0.9 V and 10 uA into ibias, all from ideal sources. A fixed code sequence, 16, 14, 17, 15, 15, 16, 15, one code a period, steps the DAC; only d[14], d[15] and d[16] change, 6.3125 ns into each period, after phi1d has fallen and 1.5 ns before phi2 rises. Seven periods take 109.375 ns.
+
+`lubeloop/first_transient.py` (through `benches/integrator_first_post.py`) reads the differential output and the common mode at fixed times: just before the first phi2 rises and at every falling edge of phi2. It prints each cycle's step (`step1_mv` to `step7_mv`), the largest distance of the common mode from vcm over the reads (`cm_error_mv`) and the common mode at the last read (`cm_last_v`). A missing or garbled record, one that ends before the last read, or samples more than 50 ps apart around a read fail the run. `tests/after_signoff/check_first_transient.py`, which `.ci/run` runs after the sign-off, compares each step of the extracted run with the hand value (Cu/Ci)[31 (inp - inn) - (2n - 31)(refp - refn)], which with Ci of 10 units is -60, +180, -180, +60, +60, -60 and +60 mV, within 5 %, and the common mode with vcm within 10 mV. The 10 mV is the least headroom (VDS - VDSAT) left at the swing edges in `design/ota_accept.txt`.
+
+The control node cmc, the virtual grounds and the CMFB capacitors have no DC path, so the run starts from initial conditions (outputs at vcm, virtual grounds at vcmi, cmc at 0.591 V) without uic; the operating point then solves every RC piece of those nets too. The deck selects the KLU solver: on the RC extraction (about 26000 resistors, most of them on the rails) one period took over ten minutes with ngspice's default Sparse 1.3 and about one minute with KLU.
+
 ## In the sign-off run
 
 `signoff/integrator.toml` runs these benches on the RC extraction of `ota` (`parasitics = "rc"`) at the nine points, as stretch rows that gate nothing but one:
@@ -73,3 +81,5 @@ The benches take vcmi and the output common mode from the sizing's `[budget]`. A
 - `ota_step`: the step deck above, with `benches/ota_step_post.py` (`lubeloop.step.post`) reading its `step.txt` and printing `error_pct` (`ota_step_error`). It is the OTA's share of the settling row; the integrator's own settle bench comes later.
 - `extraction` (`lubeloop/extraction.py`, a command bench with no corners): it reads the extracted netlist of `ota` against the schematic netlist and prints the wiring of the folding nodes, outputs and inputs (every capacitor that touches the net, the RC pieces of a net counted as one), the couplings of the folding nodes to each other and to the outputs, and `stray_devices`, the number of extracted transistors that match no schematic device by model, size and nets and are no dummy with gate, drain and source on the rail of their well. LVS drops a device whose terminals all sit on one net, so a dummy shorted onto a signal net passes LVS while it loads that net (design review F1). `ota_stray_devices` is the one binding row of the OTA, at most 0; the wiring rows are stretch rows. `.ci/run` then checks that `design/ota_extracted.toml`, the committed summary that the parasitic model is tested against, is what the run extracted (2 % on every figure).
 - `cmloop` (`benches/cmloop.sp`, `lubeloop/cmloop.py`): the loop gain of the common-mode loop through cmc. The OTA sits in the phase-2 network of the loopgain bench, and Cc and Csc (0.05 pF each per side, Csc until the integrator's sizing sets it) connect each output to a sense node, which is the capacitive divider of the switched-capacitor CMFB in phase 2. Tian's probe breaks the loop between the sense node and cmc (a 0 V source and a current source into cmc, one AC run each). The sense node has no DC path, so the ideal common-mode loop of the other benches sets its DC level through 1e9 Ohm, whose pole against the divider lies near 800 Hz, five decades under the crossover. The post script prints the loop gain at 10 Hz, the crossover and the margin (`ota_cm_ugf`, `ota_cm_pm`); the plan's floor is 45 degrees. `tests/test_cmloop.py` checks the measure against a single-pole loop worked by hand.
+- `integrator_first` at tt 27 C only (stretch rows `first_step1` to `first_step7`, `first_cm_error`, `first_cm_last`), as described above.
+- `integrator_wiring` (`lubeloop/extraction.py --wiring`, a command bench with no corners): the capacitance of every extracted capacitor that touches vgp, vgn, bpp and bpn, the integrator's virtual grounds and the shared plates of its Cs units (stretch rows `integrator_wiring_vgp` and so on). The MIM units themselves are devices and are not counted.
