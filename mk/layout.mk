@@ -13,7 +13,10 @@ build/gds/integrator.gds: $(INTEGRATOR_SIZING) $(OTA_SIZING) $(LAYOUT_SOURCES) l
 	$(PYTHON) -m lubeloop.layout.integrator_layout --sizing $(INTEGRATOR_SIZING) --out $@
 
 .PHONY: layout-picture
-layout-picture: doc/ota_layout.png
+layout-picture: doc/ota_layout.png doc/integrator_layout.png
+
+doc/integrator_layout.png: build/gds/integrator.gds lubeloop/layout/picture.py lubeloop/layout/tech.py
+	$(PYTHON) -m lubeloop.layout.picture $< --out $@ --width 1800 --height 460
 
 doc/ota_layout.png: build/gds/ota.gds lubeloop/layout/picture.py lubeloop/layout/tech.py
 	$(PYTHON) -m lubeloop.layout.picture $< --out $@ --width 1600 --height 440

@@ -78,6 +78,10 @@ The shared plates of each side's Cs units, the MIM top plates, run on a met4 tra
 
 The wires into the OTA run in met4, which the OTA uses only for two joins of its side A. vgp and vgn land on the OTA's inn and inp met1 tracks, outp on its outp track and outn on the end of its met4 join, each through a via stack; cmb, vdd and vss land on the OTA's met3 channel tracks. Every port is labelled on metal in the top cell, and so are vgp, vgn, bpp, bpn, cmc and cmb.
 
+![integrator layout](integrator_layout.png)
+
+The picture (`make layout-picture`) draws the layers up to met3, so the MIM units show as their met3 plates and the met4 tracks and wires into the OTA are not drawn.
+
 The figures below come from a whole `signoff run signoff/integrator.toml -j 4` of this layout on the work machine, with the committed `design/integrator.toml`.
 
 | figure | value |
