@@ -2,14 +2,13 @@
 at the nine corner and temperature points."""
 
 import argparse
-import difflib
 import math
 import sys
 import tomllib
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from lubeloop import gmid, requirements
+from lubeloop import committed, gmid, requirements
 from lubeloop.gmid import CORNERS, TEMPS, Table, TableError, TableRangeError
 from lubeloop.sizing_file import SizingError, read_sizing
 
@@ -376,21 +375,8 @@ def render(rows, source):
 
 
 def compare(text, path):
-    """0 when the committed report at path reads exactly as text, else 1 with the lines that
-    differ; 2 when it cannot be read."""
-    try:
-        committed = Path(path).read_text()
-    except (OSError, UnicodeDecodeError) as error:
-        print(f"corners: error: cannot read {path}: {getattr(error, 'strerror', None) or error}", file=sys.stderr)
-        return 2
-    if committed == text:
-        print(f"{path} is what the corner check gives")
-        return 0
-    lines = difflib.unified_diff(committed.splitlines(), text.splitlines(), fromfile=str(path),
-                                 tofile="corner check now", n=0, lineterm="")
-    print("\n".join(lines))
-    print(f"corners: {path} differs from what the corner check gives now")
-    return 1
+    """0 when the committed report at path reads exactly as text, else 1; 2 when it cannot be read."""
+    return committed.compare(text, path, "corners", "the corner check")
 
 
 def main(argv=None):

@@ -14,6 +14,8 @@ sizes from design/integrator.toml.
 
 from dataclasses import dataclass, field
 
+from lubeloop.ota import Device
+
 BITS = 31
 PORTS = (["inp", "inn", "refp", "refn"] + [f"d[{k}]" for k in range(BITS - 1, -1, -1)] +
          ["phi1", "phi2", "phi1d", "phi2d", "vcm", "vcmi", "ibias", "outp", "outn", "vdd", "vss"])
@@ -25,17 +27,6 @@ MIM = "cap_mim_m3_1"
 
 # inner nets that benches read and the layout labels
 PROBED = ["vgp", "vgn", "bpp", "bpn", "cmc", "cmb"]
-
-
-@dataclass(frozen=True)
-class Device:
-    name: str
-    role: str
-    kind: str
-    drain: str
-    gate: str
-    source: str
-    body: str
 
 
 @dataclass(frozen=True)

@@ -1,6 +1,5 @@
 """xschem schematics and symbols of the integrator and its cells, drawn from lubeloop.integrator."""
 
-import argparse
 import math
 import re
 import sys
@@ -792,33 +791,8 @@ def write(sizing, output):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python3 -m lubeloop.integrator_xschem")
-    parser.add_argument("sizing", nargs="?",
-                        help="sizing file (default design/integrator.toml, else the placeholder)")
-    parser.add_argument("--output", default=str(OUTPUT), help="folder for the .sch and .sym files")
-    parser.add_argument("--check", metavar="NETLIST", help="compare a netlist with the sizing and write nothing")
-    args = parser.parse_args(argv)
-
-    sizing = Path(args.sizing) if args.sizing else default_sizing()
-    if args.check:
-        try:
-            problems = check_netlist(args.check, sizing)
-        except (ValueError, OSError) as error:
-            problems = [str(error)]
-        for problem in problems:
-            print(f"lubeloop.integrator_xschem: {args.check}: {problem}", file=sys.stderr)
-        if problems:
-            return 1
-        print(f"{args.check} matches {relative(sizing)}")
-        return 0
-
-    try:
-        for path in write(sizing, args.output):
-            print(f"wrote {relative(path)}")
-    except (ValueError, OSError) as error:
-        print(f"lubeloop.integrator_xschem: {error}", file=sys.stderr)
-        return 1
-    return 0
+    return xschem.run(argv, "lubeloop.integrator_xschem", check_netlist, write, default_sizing, OUTPUT,
+                      "the .sch and .sym files")
 
 
 if __name__ == "__main__":

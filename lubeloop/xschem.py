@@ -405,10 +405,11 @@ def write(sizing, output):
     return output / "ota.sch", output / "ota.sym"
 
 
-def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python3 -m lubeloop.xschem")
-    parser.add_argument("sizing", nargs="?", help="sizing file (default design/ota.toml, else the placeholder)")
-    parser.add_argument("--output", default=str(OUTPUT), help="folder for ota.sch and ota.sym")
+def run(argv, prog, check_netlist, write, default_sizing, output, views):
+    """The command line of a schematic generator: draw the views, or --check a netlist."""
+    parser = argparse.ArgumentParser(prog=f"python3 -m {prog}")
+    parser.add_argument("sizing", nargs="?", help="sizing file (default the design's, else the placeholder)")
+    parser.add_argument("--output", default=str(output), help=f"folder for {views}")
     parser.add_argument("--check", metavar="NETLIST", help="compare a netlist with the sizing and write nothing")
     args = parser.parse_args(argv)
 
@@ -419,7 +420,7 @@ def main(argv=None):
         except (ValueError, OSError) as error:
             problems = [str(error)]
         for problem in problems:
-            print(f"lubeloop.xschem: {args.check}: {problem}", file=sys.stderr)
+            print(f"{prog}: {args.check}: {problem}", file=sys.stderr)
         if problems:
             return 1
         print(f"{args.check} matches {relative(sizing)}")
@@ -429,9 +430,13 @@ def main(argv=None):
         for path in write(sizing, args.output):
             print(f"wrote {relative(path)}")
     except (ValueError, OSError) as error:
-        print(f"lubeloop.xschem: {error}", file=sys.stderr)
+        print(f"{prog}: {error}", file=sys.stderr)
         return 1
     return 0
+
+
+def main(argv=None):
+    return run(argv, "lubeloop.xschem", check_netlist, write, default_sizing, OUTPUT, "ota.sch and ota.sym")
 
 
 if __name__ == "__main__":
