@@ -53,13 +53,14 @@ def parent(side_python):
     print(f"design case, {loop.structure} loop, record {lp.RECORD} plus {lp.WARMUP} samples, "
           f"tone bin {tone}")
 
-    lines = []
+    lines, timed = [], {}
     for label, runs in (("40 runs at once", lp.Runs.mismatch(loop, [tone], loop.amplitude, 40,
                                                               sigma=sigma, seed=case.seed)),
                         ("one run", lp.Runs.ideal(loop, [tone], loop.amplitude))):
         started = time.perf_counter()
         result = lp.simulate(loop, runs)
         seconds = time.perf_counter() - started
+        timed[label] = seconds
         lines.append(f"{label:<18} {seconds:7.2f} s  {steps / seconds:9.0f} loop steps/s  "
                      f"{steps * runs.rows / seconds:10.0f} samples/s  worst SNDR "
                      f"{lp.worst(result.sndr, result.clean)[1]:.2f} dB")
@@ -87,6 +88,10 @@ def parent(side_python):
     seconds = info["seconds"]
     print(f"{'deltasigma ' + info['version']:<18} {seconds:7.2f} s  {steps / seconds:9.0f} loop steps/s  "
           f"{steps / seconds:10.0f} samples/s  SNDR {sndr:.2f} dB (its ideal loop on the same NTF)")
+    one = timed["one run"]
+    faster = "deltasigma" if seconds < one else "our loop"
+    print(f"ratio: one run of our loop takes {one / seconds:.2f} times the time of deltasigma's "
+          f"({faster} is faster); 40 runs at once take {timed['40 runs at once'] / seconds:.2f} times")
     return 0
 
 

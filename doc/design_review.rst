@@ -41,7 +41,7 @@ First review
      - A PMOS pair at ff 125 C has an lvt \|VGS\| near 0.1 V, so with vcmi at 0.3 V it keeps only about 0.14 V of VSD and A0 falls to about 40 dB. At ss -40 C the same pair needs 0.75 V and leaves the tail no headroom.
      - serious
      - The input polarity is a sizer decision taken from all nine points. The stack, A0, swing and folding-node pole are checked at each point, and the layout generator takes the polarity as a parameter.
-     - The corner check output for both polarities in ``design/``, and the gain row at ff 125 C. Partly: ``lubeloop.sizing_ota`` picks the polarity from all nine points and writes the comparison of both polarities to ``design/``. The gain row at ff 125 C comes with the integrator.
+     - The corner check output for both polarities in ``design/``, and the gain row at ff 125 C. Partly: ``lubeloop.polarity`` picks the polarity from all nine points and writes the comparison of both polarities to ``design/``. The gain row at ff 125 C comes with the integrator.
    * - R6
      - An AC or .noise bench with the OTA in a purely capacitive phase-2 network has no DC path at the virtual grounds. ngspice then reports a singular matrix, or after source stepping leaves the virtual grounds 0.39 V and 0.05 V away from their bias without any error.
      - serious

@@ -2,7 +2,6 @@
 OTA sizing and the gm/ID tables without simulation."""
 
 import argparse
-import difflib
 import math
 import sys
 import tomllib
@@ -11,10 +10,10 @@ from pathlib import Path
 
 import numpy as np
 
-from lubeloop import integrator, loop
+from lubeloop import committed, integrator, loop
 from lubeloop.gmid import CORNERS, TEMPS, Table, TableError, TableRangeError
 from lubeloop.sizing_file import SizingError, read_sizing
-from lubeloop.sizing_ota import Budget
+from lubeloop.polarity import Budget
 
 ROOT = Path(__file__).resolve().parent.parent
 REQUIREMENTS = ROOT / "design" / "requirements.toml"
@@ -1192,18 +1191,7 @@ def design(requirements_path=REQUIREMENTS, ota_path=OTA, tables=None):
 
 
 def _compare(text, path):
-    try:
-        committed = Path(path).read_text()
-    except (OSError, UnicodeDecodeError) as error:
-        print(f"integrator_sizer: error: cannot read {path}: {error}", file=sys.stderr)
-        return 2
-    if committed == text:
-        return 0
-    diff = difflib.unified_diff(committed.splitlines(), text.splitlines(), fromfile=str(path),
-                                tofile="sizer now", n=0, lineterm="")
-    print("\n".join(diff))
-    print(f"integrator_sizer: {path} differs from what the sizer gives now")
-    return 1
+    return committed.compare(text, path, "integrator_sizer", "the sizer", quiet=True)
 
 
 def main(argv=None):

@@ -289,6 +289,7 @@ class Result:
     peaks: np.ndarray            # (rows, order) largest integrator output in the record
     misses: np.ndarray           # samples where the tanh solve did not converge
     bound: float
+    quantizer_input: np.ndarray = None   # (record, rows), kept only when asked for
 
     @property
     def clean(self):
@@ -296,10 +297,15 @@ class Result:
                 & np.isfinite(self.sndr))
 
     def require_clean(self, what):
-        if not np.all(self.clean):
-            bad = int(np.sum(~self.clean))
-            raise LoopError(f"{what}: {bad} of {len(self.sndr)} runs overload, leave the bound "
-                            "or do not converge")
+        if np.all(self.clean):
+            return
+        causes = [(self.overloads > 0, "overload the quantizer"),
+                  (self.beyond.sum(axis=1) > 0, f"leave the bound of {self.bound:g}"),
+                  (self.misses > 0, "miss the tanh solve"),
+                  (~np.isfinite(self.sndr), "have no finite SNDR")]
+        found = ", ".join(f"{int(np.sum(rows))} {text}" for rows, text in causes if np.any(rows))
+        raise LoopError(f"{what}: {int(np.sum(~self.clean))} of {len(self.sndr)} runs are not clean "
+                        f"({found})")
 
 
 def quantize(y, units):
@@ -388,8 +394,9 @@ def _stage(model, ratio):
     return update
 
 
-def simulate(loop, runs, record=RECORD, warmup=WARMUP, seed=7, bound=None):
-    """Run every row for warmup + record samples and measure the record."""
+def simulate(loop, runs, record=RECORD, warmup=WARMUP, seed=7, bound=None, keep_input=False):
+    """Run every row for warmup + record samples and measure the record; keep_input keeps the
+    quantizer input of the record as well."""
     rows = runs.rows
     if record < 64 or record & (record - 1):
         raise LoopError(f"record must be a power of two of at least 64, not {record}")
@@ -434,7 +441,8 @@ def simulate(loop, runs, record=RECORD, warmup=WARMUP, seed=7, bound=None):
         mine = [(c, b) for c, b in zip(coefficient, others) if b.target == k]
         inputs[k] = [(c, b.source, b.delayed) for c, b in mine]
         if k == loop.first:
-            updates[k] = _stage(first_model, sample_gain)
+            # any other branch into H_L adds its capacitor to the feedback factor
+            updates[k] = _stage(first_model, sample_gain + sum(np.abs(c) for c, _ in mine))
         else:
             updates[k] = _stage(other_model, sum(np.abs(c) for c, _ in mine))
     quantizer = [(c, b.source) for c, b in zip(coefficient, others) if b.target == 0]
@@ -450,6 +458,7 @@ def simulate(loop, runs, record=RECORD, warmup=WARMUP, seed=7, bound=None):
     beyond = np.zeros((rows, loop.order), dtype=np.int64)
     peaks = np.zeros((rows, loop.order))
     misses = np.zeros(rows, dtype=np.int64)
+    kept_input = np.zeros((record, rows)) if keep_input else None
     rng = np.random.default_rng(seed)
     phase = 2 * np.pi * runs.tone / record
     states = np.empty((BLOCK, loop.order, rows))
@@ -477,8 +486,8 @@ def simulate(loop, runs, record=RECORD, warmup=WARMUP, seed=7, bound=None):
                         drive = sample_gain * sampled - (dac_gain * selected - sample_gain)
                     else:
                         drive = 0.0
-                        for c, source, delayed in inputs[k]:
-                            drive = drive + c * (previous[source] if delayed else x[source])
+                    for c, source, delayed in inputs[k]:
+                        drive = drive + c * (previous[source] if delayed else x[source])
                     x[k], missed = updates[k](previous[k], drive)
                     if missed.any():
                         misses += missed
@@ -510,13 +519,15 @@ def simulate(loop, runs, record=RECORD, warmup=WARMUP, seed=7, bound=None):
                 kept = slice(first_kept, steps)
                 where = slice(start + first_kept - warmup, start + steps - warmup)
                 codes[where] = block_codes[kept]
+                if keep_input:
+                    kept_input[where] = inputs_q[kept]
                 overloads += np.sum(overloaded(inputs_q[kept], top), axis=0)
                 block_peak = np.max(np.where(np.isnan(size[kept]), np.inf, size[kept]), axis=0).T
                 np.maximum(peaks, block_peak, out=peaks)
     levels = (2 * codes.astype(float) - top) / top
     sndr = sndr_db(levels.T, runs.tone, loop.osr)
     sndr[~np.all(np.isfinite(peaks), axis=1)] = np.nan
-    return Result(codes, sndr, overloads, beyond, peaks, misses, bound)
+    return Result(codes, sndr, overloads, beyond, peaks, misses, bound, kept_input)
 
 
 # spectrum
@@ -550,7 +561,9 @@ def sndr_db(signal, tone, osr):
         for row, bins in enumerate(power):
             k = tone[start + row]
             carrier = bins[k - 1:k + 2].sum()
-            noise = bins[2:].sum() - carrier
+            # sum the noise bins themselves, because the total less the carrier rounds away
+            # anything below about 150 dB
+            noise = bins[2:k - 1].sum() + bins[k + 2:].sum()
             result[start + row] = 10 * math.log10(carrier / noise) if noise > 0 else math.inf
     return result
 

@@ -9,7 +9,7 @@ gmid-table:
 # (about 20 minutes with 7 workers; SIZER_WORKERS sets how many ngspice runs go at once)
 SIZER_WORKERS ?= 2
 polarity:
-	$(PYTHON) -m lubeloop.sizing_ota
+	$(PYTHON) -m lubeloop.polarity
 
 design: polarity
 	OMP_NUM_THREADS=1 $(PYTHON) -m lubeloop.ota_sizer --workers $(SIZER_WORKERS)

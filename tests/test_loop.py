@@ -70,6 +70,65 @@ def test_injected_noise_against_hand_value(design):
     assert result.sndr[0] == pytest.approx(hand, abs=0.5)
 
 
+# NTF of the numpy loop, fitted from its own quantizer error
+
+TAP_RECORD = 2 ** 12
+TAP_TONE = 31
+EXTRA_TAPS = 3
+TAP_TOLERANCE = 1e-6
+ORDERS = [("proposed", order) for order in range(3, 8)] + [("traditional", order) for order in range(2, 8)]
+
+
+def _tap_loop(structure, order):
+    # two bits above the order keep 0.5 inside the overload bound up to L = 7
+    return lp.design_loop(structure, order, order + 2, 16, 0.5, [TAP_TONE], record=TAP_RECORD)
+
+
+def _fitted_taps(loop, runs):
+    """FIR taps of v - u on the delayed quantizer error e = v - y, EXTRA_TAPS past the order."""
+    result = lp.simulate(loop, runs, record=TAP_RECORD, keep_input=True)
+    assert np.all(result.clean)
+    v = (2 * result.codes[:, 0].astype(float) - loop.units) / loop.units
+    e = v - result.quantizer_input[:, 0]
+    # u also goes straight to the quantizer, so the STF is exactly 1
+    u = runs.amplitude[0] * np.sin(2 * np.pi * runs.tone[0] / TAP_RECORD * np.arange(TAP_RECORD))
+    count = loop.order + 1 + EXTRA_TAPS
+    delayed = np.column_stack([e[count - k:TAP_RECORD - k] for k in range(count)])
+    taps, *_ = np.linalg.lstsq(delayed, (v - u)[count:], rcond=None)
+    return taps
+
+
+def _fir_taps(loop):
+    return np.array([float(tap) for tap in ntf.impulse_response(loop.order, loop.delta)] + [0.0] * EXTRA_TAPS)
+
+
+@pytest.mark.parametrize("structure, order", ORDERS)
+def test_numpy_loop_realises_the_fir_ntf(structure, order):
+    loop = _tap_loop(structure, order)
+    taps = _fitted_taps(loop, lp.Runs.ideal(loop, [TAP_TONE], loop.amplitude))
+    np.testing.assert_allclose(taps, _fir_taps(loop), rtol=0, atol=TAP_TOLERANCE)
+
+
+@pytest.mark.parametrize("structure, order, target, source", [("proposed", 3, 2, 1), ("traditional", 2, 2, 1)])
+def test_a_resonator_off_by_one_percent_moves_the_taps(structure, order, target, source):
+    # at L = 2 of the traditional loop the resonator feeds H_2, the first integrator
+    loop = _tap_loop(structure, order)
+    runs = lp.Runs.ideal(loop, [TAP_TONE], loop.amplitude)
+    index = next(i for i, b in enumerate(loop.input_branches()) if b.target == target and b.source == source)
+    runs.branch_error[0, index] = 0.01
+    taps = _fitted_taps(loop, runs)
+    assert np.abs(taps - _fir_taps(loop)).max() > 10 * TAP_TOLERANCE
+
+
+def test_quantizer_input_is_kept_only_when_asked(design):
+    loop, result = design
+    assert result.quantizer_input is None
+    kept = lp.simulate(loop, lp.Runs.ideal(loop, [31], loop.amplitude), record=2 ** 10, keep_input=True)
+    assert kept.quantizer_input.shape == (2 ** 10, 1)
+    levels = (2 * kept.codes[:, 0].astype(float) - loop.units) / loop.units
+    assert np.abs(levels - kept.quantizer_input[:, 0]).max() <= 1 / loop.units * (1 + 1e-12)
+
+
 # Fig. 6: L = 3, N = 5, OSR 16, -2.5 dBFS, opamp gain 150 V/V
 
 def test_fig6_above_14_bits_at_gain_150():
@@ -106,6 +165,26 @@ def test_sndr_of_a_known_noise_floor():
     kept = (band + 1 - 2 - 3) / (record / 2)
     hand = 10 * math.log10(amplitude ** 2 / 2 / (rms ** 2 * kept))
     assert lp.sndr_db(signal, 101, osr)[0] == pytest.approx(hand, abs=0.3)
+
+
+def test_sndr_of_a_noise_floor_far_below_the_tone():
+    # 183 dB, where the in-band total less the carrier is lost in rounding
+    record, osr, amplitude, rms = 2 ** 14, 16, 0.5, 1e-9
+    signal = _sine_with_noise(101, record, amplitude, rms)
+    band = record // (2 * osr)
+    kept = (band + 1 - 2 - 3) / (record / 2)
+    hand = 10 * math.log10(amplitude ** 2 / 2 / (rms ** 2 * kept))
+    assert lp.sndr_db(signal, 101, osr)[0] == pytest.approx(hand, abs=0.3)
+
+
+def test_nine_bit_loop_scales_and_gives_a_finite_sndr():
+    # tone 3 read inf, and so failed the scaling run, while the noise was the total less the carrier
+    record, tones = 2 ** 12, [3, 31]
+    loop = lp.design_loop("proposed", 5, 9, 16, 0.5, tones, record=record)
+    result = lp.simulate(loop, lp.Runs.ideal(loop, tones, 0.5), record=record)
+    hand = lp.hand_sndr_db(5, loop.delta, 16, 9, 0.5)
+    assert np.all(result.clean)
+    assert result.sndr == pytest.approx([hand, hand], abs=2.0)
 
 
 def test_sndr_counts_an_inband_harmonic_but_not_one_out_of_band():
@@ -195,6 +274,35 @@ def test_state_bound_just_below_and_just_above_the_peak(design):
     above = lp.simulate(loop, runs, bound=peak * 1.001)
     assert below.beyond.sum() > 0 and not np.all(below.clean)
     assert above.beyond.sum() == 0 and np.all(above.clean)
+
+
+def _result(overloads=0, beyond=0, misses=0, sndr=80.0):
+    """Two runs, the first clean and the second with the given faults."""
+    return lp.Result(np.zeros((64, 2), dtype=np.int16), np.array([80.0, sndr]), np.array([0, overloads]),
+                     np.array([[0, 0], [beyond, 0]]), np.full((2, 2), 0.2), np.array([0, misses]), 0.5)
+
+
+@pytest.mark.parametrize("fault, named", [({"overloads": 1}, "1 overload the quantizer"),
+                                          ({"beyond": 1}, "1 leave the bound of 0.5"),
+                                          ({"misses": 1}, "1 miss the tanh solve"),
+                                          ({"sndr": math.inf}, "1 have no finite SNDR"),
+                                          ({"sndr": math.nan}, "1 have no finite SNDR")])
+def test_require_clean_names_what_failed(fault, named):
+    with pytest.raises(lp.LoopError) as raised:
+        _result(**fault).require_clean("the check")
+    message = str(raised.value)
+    assert "1 of 2 runs are not clean" in message
+    others = {"overload the quantizer", "leave the bound", "miss the tanh solve", "have no finite SNDR"}
+    assert [text for text in others if text in message] == [text for text in others if text in named]
+
+
+def test_require_clean_names_every_fault_of_a_run():
+    with pytest.raises(lp.LoopError, match=r"1 of 2 runs .*1 overload the quantizer, 1 miss the tanh solve"):
+        _result(overloads=3, misses=2).require_clean("the check")
+
+
+def test_require_clean_passes_clean_runs():
+    _result().require_clean("the check")
 
 
 def test_diverging_loop_is_reported_not_measured(design):

@@ -2,8 +2,8 @@ import re
 
 import pytest
 
-from lubeloop import ota_sizer, sizing_ota
-from lubeloop.sizing_ota import load_sizing, pick_polarity
+from lubeloop import ota_sizer, polarity
+from lubeloop.polarity import load_sizing, pick_polarity
 
 SIZING = ota_sizer.SIZING
 
@@ -89,14 +89,14 @@ def test_loader_garbled_and_missing(tmp_path):
 
 
 def test_fingers():
-    assert sizing_ota.fingers(82.8, True) == (4.6, 18)
-    wf, nf = sizing_ota.fingers(11.0, False)
+    assert polarity.fingers(82.8, True) == (4.6, 18)
+    wf, nf = polarity.fingers(11.0, False)
     assert nf == 3 and wf == pytest.approx(3.67)
 
 
 def test_tau_hand_check():
     # 0.35 pF / (0.2 * 1.75 mS) = 1.0 ns
-    budget = sizing_ota.Budget()
+    budget = polarity.Budget()
     assert budget.gm == pytest.approx(1.75e-3, rel=1e-3)
     assert budget.supply == pytest.approx(2 * 240 + 40)
     assert budget.branch == pytest.approx(240 - 105)
@@ -105,5 +105,5 @@ def test_tau_hand_check():
 def test_branch_under_its_share_fails():
     # 0.6 of a 300 uA tail is 180 uA, and 320 - 150 leaves 170
     with pytest.raises(ValueError):
-        sizing_ota.Budget(tail=300.0, source_current=320.0).branch
-    assert sizing_ota.Budget(tail=300.0, source_current=330.0).branch == pytest.approx(180)
+        polarity.Budget(tail=300.0, source_current=320.0).branch
+    assert polarity.Budget(tail=300.0, source_current=330.0).branch == pytest.approx(180)

@@ -77,9 +77,9 @@ The control node cmc, the virtual grounds and the CMFB capacitors have no DC pat
 
 `signoff/integrator.toml` runs these benches on the RC extraction of `ota` (`parasitics = "rc"`) at the nine points, as stretch rows that gate nothing but one:
 
-- `loopgain`: A0, crossover and margin of the phase-2 loop (`ota_a0`, `ota_ugf`, `ota_pm`), and the same deck with Cs at 1 fF for the hold loop of phase 1 (`ota_hold_ugf`, `ota_hold_pm`, through the row's `at = {cs = ["1f"]}`). The plan's floors are 65 degrees for the phase-2 loop and 40 for the hold loop.
+- `loopgain`: A0, crossover and margin of the phase-2 loop (`ota_a0`, `ota_ugf`, `ota_pm`), and the same deck with Cs at 1 fF for the hold loop of phase 1 (`ota_hold_ugf`, `ota_hold_pm`, through the row's `at = {cs = ["1f"]}`). The sizer accepts a point at 65 degrees or more for the phase-2 loop and 40 or more for the hold loop.
 - `ota_step`: the step deck above, with `benches/ota_step_post.py` (`lubeloop.step.post`) reading its `step.txt` and printing `error_pct` (`ota_step_error`). It is the OTA's share of the settling row; the integrator's own settle bench comes later.
 - `extraction` (`lubeloop/extraction.py`, a command bench with no corners): it reads the extracted netlist of `ota` against the schematic netlist and prints the wiring of the folding nodes, outputs and inputs (every capacitor that touches the net, the RC pieces of a net counted as one), the couplings of the folding nodes to each other and to the outputs, and `stray_devices`, the number of extracted transistors that match no schematic device by model, size and nets and are no dummy with gate, drain and source on the rail of their well. LVS drops a device whose terminals all sit on one net, so a dummy shorted onto a signal net passes LVS while it loads that net (design review F1). `ota_stray_devices` is the one binding row of the OTA, at most 0; the wiring rows are stretch rows. `.ci/run` then checks that `design/ota_extracted.toml`, the committed summary that the parasitic model is tested against, is what the run extracted (2 % on every figure).
-- `cmloop` (`benches/cmloop.sp`, `lubeloop/cmloop.py`): the loop gain of the common-mode loop through cmc. The OTA sits in the phase-2 network of the loopgain bench, and Cc and Csc (0.05 pF each per side, Csc until the integrator's sizing sets it) connect each output to a sense node, which is the capacitive divider of the switched-capacitor CMFB in phase 2. Tian's probe breaks the loop between the sense node and cmc (a 0 V source and a current source into cmc, one AC run each). The sense node has no DC path, so the ideal common-mode loop of the other benches sets its DC level through 1e9 Ohm, whose pole against the divider lies near 800 Hz, five decades under the crossover. The post script prints the loop gain at 10 Hz, the crossover and the margin (`ota_cm_ugf`, `ota_cm_pm`); the plan's floor is 45 degrees. `tests/test_cmloop.py` checks the measure against a single-pole loop worked by hand.
+- `cmloop` (`benches/cmloop.sp`, `lubeloop/cmloop.py`): the loop gain of the common-mode loop through cmc. The OTA sits in the phase-2 network of the loopgain bench, and Cc and Csc (0.05 pF each per side, Csc until the integrator's sizing sets it) connect each output to a sense node, which is the capacitive divider of the switched-capacitor CMFB in phase 2. Tian's probe breaks the loop between the sense node and cmc (a 0 V source and a current source into cmc, one AC run each). The sense node has no DC path, so the ideal common-mode loop of the other benches sets its DC level through 1e9 Ohm, whose pole against the divider lies near 800 Hz, five decades under the crossover. The post script prints the loop gain at 10 Hz, the crossover and the margin (`ota_cm_ugf`, `ota_cm_pm`); the design's floor is 45 degrees, which the sizer does not screen. `tests/test_cmloop.py` checks the measure against a single-pole loop worked by hand.
 - `integrator_first` at tt 27 C only (stretch rows `first_step1` to `first_step7`, `first_cm_error`, `first_cm_last`), as described above.
 - `integrator_wiring` (`lubeloop/extraction.py --wiring`, a command bench with no corners): the capacitance of every extracted capacitor that touches vgp, vgn, bpp and bpn, the integrator's virtual grounds and the shared plates of its Cs units (stretch rows `integrator_wiring_vgp` and so on). The MIM units themselves are devices and are not counted.

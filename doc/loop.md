@@ -18,16 +18,19 @@ The first integrator has its own model:
 | noise | white Gaussian noise at the input with the given in-band rms |
 | DAC | 31 units, each with its own error, selected by data-weighted averaging (the pointer moves on by the code every cycle) |
 
+Any other path into the first integrator adds its charge to the drive and its capacitor to the feedback factor of the finite-gain model. The design case has none, but in the traditional loop at L = 2 the resonator feedback -g from H_1 enters H_2, which is the first integrator there.
+
 The other integrators are ideal, or paper-style with the same tanh curve. Capacitor errors are either Gaussian, with the kit's MIM matching (sw_mm_cmim over the side of the unit with the kit's width offset, read from the model files under `$PDK_ROOT`), or uniform within plus or minus e_max for the robustness study. Ci of the first integrator gets the Gaussian error of its 10.4 units. Every draw comes from a fixed seed, and each run is bounded by its sample count (512 warm-up samples and a 2^16 record).
 
-A run is not clean when its quantizer input goes past the last level by more than half an LSB, when an integrator leaves twice its scaled peak, or when the tanh solve misses. `Result` counts each of these per run, and the worst-of-runs pick (`loop.worst`) reports a run that is not clean as the worst, with no SNDR, instead of a number.
+A run is not clean when its quantizer input goes past the last level by more than half an LSB, when an integrator leaves twice its scaled peak, when the tanh solve misses, or when its SNDR is not finite. `Result` counts each of these per run, `Result.require_clean` (which the scaling run calls) names in its error the ones that failed, and the worst-of-runs pick (`loop.worst`) reports a run that is not clean as the worst, with no SNDR, instead of a number.
 
-The SNDR is taken from a periodic Hann window over the 2^16-point record. The tone takes its own bin and one on each side, and the band runs from bin 2 (DC leaks into bins 0 and 1) to fs/(2 OSR). The design tones are the odd bins nearest 1.95 MHz and 0.39 MHz (1.9502 MHz and 0.3896 MHz), so that both are coherent and the harmonics of the low tone up to the fifth fall in band.
+The SNDR is taken from a periodic Hann window over the 2^16-point record. The tone takes its own bin and one on each side, and the band runs from bin 2 (DC leaks into bins 0 and 1) to fs/(2 OSR). The noise is the sum of the other bins in band. Taking it as the in-band total less the carrier would lose everything below about 150 dB to rounding. The design tones are the odd bins nearest 1.95 MHz and 0.39 MHz (1.9502 MHz and 0.3896 MHz), so that both are coherent and the harmonics of the low tone up to the fifth fall in band.
 
 ## Checks against a second method
 
 | figure | second method | result |
 |---|---|---|
+| NTF of the loop | the FIR taps of (1 - z^-1)^(L-2) (1 - delta z^-1 + z^-2) against a least-squares fit of v - u on the delayed quantizer error, three taps past the order | within 1e-6 for both structures at every order up to 7 (2^12 record) |
 | ideal-loop SNDR | LSB^2/12 times the in-band integral of abs(NTF)^2, by hand | 100.0 dB by hand, 100.4 and 100.2 dB simulated at the two tones |
 | the same | deltasigma's simulateDSM on the same NTF (`make loop-benchmark`) | 100.38 dB, as ours |
 | injected noise | 0.318 Vrms over 60 uVrms by hand, 74.5 dB | within 0.5 dB in `tests/test_loop.py` |
@@ -67,4 +70,4 @@ From the clean-clone CI run of commit 6b2d48d on the 8-core work machine (`.ci/r
 | ours, one run | 2.68 | 24 700 |
 | deltasigma 0.2.2 simulateDSM, its plain Python backend (its CBLAS and SciPy BLAS backends did not build) | 2.03 | 32 600 |
 
-One step of 40 runs costs about what one step of a single run does, so the mismatch runs come almost free. For a single run deltasigma's loop is about 1.3 times faster than ours, which spends its time in the per-step numpy calls that the rows share.
+One step of 40 runs costs about what one step of a single run does, so the mismatch runs come almost free. For a single run deltasigma's loop is about 1.6 times faster than ours (2.59 against 1.64 s in a run of `benches/loop_benchmark.py` on the work machine, which prints the ratio on its last line), because ours spends its time in the per-step numpy calls that the rows share.

@@ -37,9 +37,17 @@ In the design case the first integrator is H_3. Its output is -z^-1 (1 - delta z
 
 ## Comparison with the paper's tables
 
-`tests/test_topology.py` compares the solved coefficients with both tables, typed into `tests/cases/hamoui_martin_tables.toml`, by exact sympy equality. It also substitutes the solved coefficients back into each model and checks that the NTF equals the target and the STF equals 1 at every order the tables list.
+`tests/test_topology.py` compares the solved coefficients with both tables, typed into `tests/fixtures/hamoui_martin_tables.toml`, by exact sympy equality. It also substitutes the solved coefficients back into each model and checks that the NTF equals the target and the STF equals 1 at every order the tables list.
 
 Fig. 5 agrees in every entry for L = 2 to 5. Fig. 4 agrees in every entry for L = 3 to 5 and in a3 and a6 at L = 6. At L = 6 the paper lists a4 = 9 and a5 = 11, while our model gives a4 = 11 and a5 = 9. Our pair realises the NTF, and the paper's pair does not in this model. A throwaway search (not kept) over every placement of the chain delays, the resonator delay and the path delays, with every a_k running from H_k into H_1, found no variant that gives 9 and 11 with a3 and a6 unchanged. A second one, which also moved the ends of the a4 and a5 paths, found the paper's pair only where those paths break the rule of the other rows, for example a4 from H_5 and a5 from H_4, or both into H_2. We take the L = 6 row as a transposition in the paper. The comparison test for that row is kept as an expected failure, and the tool uses the coefficients that realise the NTF.
+
+The model's identity also gives some coefficients in closed form, which shows where the paper's row departs. With w = 1 - z^-1 and g = 2 - delta, the NTF of the Fig. 4 model is the target NTF divided by the polynomial on the left below, so the two are equal exactly when
+
+w^(L-2) (1 - delta z^-1 + z^-2) + z^-L + (sum over k = 3 to L of a_k z^-(L-k+1) w^(k-2)) + a3' z^-(L-1) w = 1
+
+Matching the powers of z^-1 from the high-frequency end gives a_L = delta + L - 2 and then a_(L-1) = (L-2)(L-1)/2 - 1, which is 2, 5, 9 and 14 at L = 4 to 7 (at L = 4 it is the undelayed part of a3). Matching the powers of w from the DC end gives a3 + a3' = L for L of 4 or more, and then a4 = (L-2) a3 + (L-1) a3' - L(L-1)/2 for L of 5 or more. The code names a3' `a3_delayed`. `tests/test_topology.py` checks the forms of a_(L-1) and a3 + a3' against the solved coefficients at L = 4 to 7, and that of a4 at L = 5 to 7.
+
+The paper's L = 6 row meets a3 + a3' = 6, since its a3 is 4 + 2 z^-1 as ours is. It breaks the other two. Its a5 = 11 is not (4)(5)/2 - 1 = 9, and its a4 = 9 is not 4 (4) + 5 (2) - 15 = 11. A test checks both, and the expected failure of the table test gives this as its reason.
 
 ## Notch check
 

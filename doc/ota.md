@@ -27,7 +27,7 @@ This network replaces the first OTA's, where ibias entered the NMOS cascode's di
 
 ## Polarity
 
-Both polarities are sized by a small grid search at ss 125 C and then estimated at the nine points from the gm/ID tables (hand model, VSB = 0). The estimate checks the stack margins, the output swing, A0, the input capacitance (at most 0.15 pF, so that beta stays near 0.2), the folding-node pole and the time constant. The pick takes the polarity with fewer points outside the table, then fewer stack and input-capacitance failures, then fewer failures overall. The tables of both polarities are in `design/ota_polarity.txt`, made by `python3 -m lubeloop.sizing_ota` (`make polarity`).
+Both polarities are sized by a small grid search at ss 125 C and then estimated at the nine points from the gm/ID tables (hand model, VSB = 0). The estimate checks the stack margins, the output swing, A0, the input capacitance (at most 0.15 pF, so that beta stays near 0.2), the folding-node pole and the time constant. The pick takes the polarity with fewer points outside the table, then fewer stack and input-capacitance failures, then fewer failures overall. The tables of both polarities are in `design/ota_polarity.txt`, made by `python3 -m lubeloop.polarity` (`make polarity`).
 
 We use the NMOS pair. A PMOS pair needs about 2.1 mm of width at L = 0.35 um for the same gm, because the lvt PMOS needs far lower current density for the same gm/ID, so its input capacitance is 1.5 to 1.8 pF and beta would collapse. Its drain margin is 5 mV at tt 125 C, and at ff 125 C the pair would need a VSG below 0 V, which is outside the table. The NMOS pair keeps at least 0.42 V of drain margin and 0.18 V on the tail at every point. Its weakness is the folding node, which sits on the slow lvt PMOS devices.
 
