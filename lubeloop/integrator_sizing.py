@@ -4,7 +4,7 @@ import math
 import tomllib
 
 from lubeloop import integrator
-from lubeloop.sizing_file import SizingError, on_grid
+from lubeloop.sizing_file import SizingError, on_grid, role_tables
 
 KIND_LIMITS = {            # least L and least finger width in um
     integrator.NFET: (0.15, 0.42),
@@ -64,22 +64,8 @@ def read_sizing(path):
     if not isinstance(tables, dict):
         raise SizingError(f"{path}: no [role.*] tables")
     kinds = roles()
-    missing = sorted(set(kinds) - set(tables))
-    if missing:
-        raise SizingError(f"{path}: missing roles {', '.join(missing)}")
-    extra = sorted(set(tables) - set(kinds))
-    if extra:
-        raise SizingError(f"{path}: unknown roles {', '.join(extra)}")
-
     sizes = {}
-    for role, kind in kinds.items():
-        table = tables[role]
-        where = f"{path}: role.{role}"
-        for key in ("kind", "l", "wf", "nf"):
-            if key not in table:
-                raise SizingError(f"{where} has no {key}")
-        if table["kind"] != kind:
-            raise SizingError(f"{where} is {table['kind']}, the integrator needs {kind}")
+    for role, kind, table, where in role_tables(path, tables, kinds, "the integrator"):
         l = _number(table["l"], f"{where}: l")
         wf = _number(table["wf"], f"{where}: wf")
         nf = _count(table["nf"], f"{where}: nf")

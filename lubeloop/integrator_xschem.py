@@ -107,19 +107,7 @@ def symbol(cell, source):
     # pins in port order, which sets the order of @pinlist
     for port in ports:
         x, y, side = places[port]
-        lines.append(f"B 5 {x - 2.5} {y - 2.5} {x + 2.5} {y + 2.5} {{name={port} dir={direction(cell.name, port)}}}")
-        if side == "left":
-            lines.append(f"L 4 {x} {y} {-half_x} {y} {{}}")
-            lines.append(f"T {{{port}}} {-half_x + 5} {y - 6} 0 0 0.2 0.2 {{}}")
-        elif side == "right":
-            lines.append(f"L 4 {half_x} {y} {x} {y} {{}}")
-            lines.append(f"T {{{port}}} {half_x - 5} {y - 6} 0 1 0.2 0.2 {{}}")
-        elif side == "top":
-            lines.append(f"L 4 {x} {y} {x} {-half_y} {{}}")
-            lines.append(f"T {{{port}}} {x + 5} {-half_y + 5} 0 0 0.2 0.2 {{}}")
-        else:
-            lines.append(f"L 4 {x} {half_y} {x} {y} {{}}")
-            lines.append(f"T {{{port}}} {x - 4} {half_y - 5} 3 0 0.2 0.2 {{}}")
+        lines.extend(xschem.pin_lines(port, direction(cell.name, port), x, y, side, half_x, half_y))
     return "\n".join(lines) + "\n"
 
 

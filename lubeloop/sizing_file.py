@@ -17,6 +17,28 @@ def on_grid(value, step=0.01):
     return abs(value / step - round(value / step)) < 1e-6
 
 
+def role_tables(path, tables, kinds, owner):
+    """(role, kind, table, where) of every role in kinds, each table with its kind, l, wf and nf;
+    SizingError for a missing or unknown role, a missing key or another kind."""
+    missing = sorted(set(kinds) - set(tables))
+    if missing:
+        raise SizingError(f"{path}: missing roles {', '.join(missing)}")
+    extra = sorted(set(tables) - set(kinds))
+    if extra:
+        raise SizingError(f"{path}: unknown roles {', '.join(extra)}")
+    found = []
+    for role, kind in kinds.items():
+        table = tables[role]
+        where = f"{path}: role.{role}"
+        for key in ("kind", "l", "wf", "nf"):
+            if key not in table:
+                raise SizingError(f"{where} has no {key}")
+        if table["kind"] != kind:
+            raise SizingError(f"{where} is {table['kind']}, {owner} needs {kind}")
+        found.append((role, kind, table, where))
+    return found
+
+
 def read_sizing(path):
     """Polarity and {role: {kind, l, wf, nf}} of a sizing file; SizingError on any fault."""
     try:
@@ -40,23 +62,8 @@ def read_sizing(path):
         if kinds[device.role] != device.kind:
             raise SizingError(f"role {device.role} mixes {kinds[device.role]} and {device.kind}")
 
-    missing = sorted(set(kinds) - set(tables))
-    if missing:
-        raise SizingError(f"{path}: missing roles {', '.join(missing)}")
-    extra = sorted(set(tables) - set(kinds))
-    if extra:
-        raise SizingError(f"{path}: unknown roles {', '.join(extra)}")
-
     sizes = {}
-    for role, kind in kinds.items():
-        table = tables[role]
-        where = f"{path}: role.{role}"
-        for key in ("kind", "l", "wf", "nf"):
-            if key not in table:
-                raise SizingError(f"{where} has no {key}")
-        if table["kind"] != kind:
-            raise SizingError(f"{where} is {table['kind']}, the OTA needs {kind}")
-
+    for role, kind, table, where in role_tables(path, tables, kinds, "the OTA"):
         l, wf, nf = table["l"], table["wf"], table["nf"]
         if isinstance(nf, bool) or not isinstance(nf, int) or nf < 1:
             raise SizingError(f"{where}: nf must be a positive integer, not {nf!r}")

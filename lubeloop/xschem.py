@@ -286,20 +286,26 @@ def symbol(source):
     for port in ota.PORTS:
         x, y, side = places[port]
         direction = {"ipin": "in", "opin": "out", "iopin": "inout"}[PORT_KIND[port]]
-        lines.append(f"B 5 {x - 2.5} {y - 2.5} {x + 2.5} {y + 2.5} {{name={port} dir={direction}}}")
-        if side == "left":
-            lines.append(f"L 4 {x} {y} -100 {y} {{}}")
-            lines.append(f"T {{{port}}} -95 {y - 6} 0 0 0.2 0.2 {{}}")
-        elif side == "right":
-            lines.append(f"L 4 100 {y} {x} {y} {{}}")
-            lines.append(f"T {{{port}}} 95 {y - 6} 0 1 0.2 0.2 {{}}")
-        elif side == "top":
-            lines.append(f"L 4 {x} {y} {x} -100 {{}}")
-            lines.append(f"T {{{port}}} {x + 5} -95 0 0 0.2 0.2 {{}}")
-        else:
-            lines.append(f"L 4 {x} 100 {x} {y} {{}}")
-            lines.append(f"T {{{port}}} {x - 4} 95 3 0 0.2 0.2 {{}}")
+        lines.extend(pin_lines(port, direction, x, y, side, 100, 100))
     return "\n".join(lines) + "\n"
+
+
+def pin_lines(port, direction, x, y, side, half_x, half_y):
+    """A symbol pin at (x, y) with its stub to the body's edge on that side and its name."""
+    lines = [f"B 5 {x - 2.5} {y - 2.5} {x + 2.5} {y + 2.5} {{name={port} dir={direction}}}"]
+    if side == "left":
+        lines.append(f"L 4 {x} {y} {-half_x} {y} {{}}")
+        lines.append(f"T {{{port}}} {-half_x + 5} {y - 6} 0 0 0.2 0.2 {{}}")
+    elif side == "right":
+        lines.append(f"L 4 {half_x} {y} {x} {y} {{}}")
+        lines.append(f"T {{{port}}} {half_x - 5} {y - 6} 0 1 0.2 0.2 {{}}")
+    elif side == "top":
+        lines.append(f"L 4 {x} {y} {x} {-half_y} {{}}")
+        lines.append(f"T {{{port}}} {x + 5} {-half_y + 5} 0 0 0.2 0.2 {{}}")
+    else:
+        lines.append(f"L 4 {x} {half_y} {x} {y} {{}}")
+        lines.append(f"T {{{port}}} {x - 4} {half_y - 5} 3 0 0.2 0.2 {{}}")
+    return lines
 
 
 # netlist check
