@@ -52,6 +52,8 @@ vx cmc cms dc 0 ac {inj_v}
 ix 0 cmc dc 0 ac {inj_i}
 
 .control
+* one thread a run; ngspice otherwise spreads the BSIM4 devices over two
+set num_threads = 1
 set wr_singlescale
 set wr_vecnames
 option numdgt = 12

@@ -58,13 +58,16 @@ cln outn vss {cload}
 .options klu
 
 .control
+* one thread a run; ngspice otherwise spreads the BSIM4 devices over two
+set num_threads = 1
 set wr_singlescale
 set wr_vecnames
 option numdgt = 12
-* Gear and a 20 ps ceiling on the timestep, as in the OTA's step deck, against stalls at clock edges
+* Gear against stalls at clock edges, and a 50 ps ceiling on the timestep, which keeps the samples
+* around each read within the 50 ps that lubeloop.first_transient accepts
 option method = gear
 * seven periods, one a code
-tran 5p 109.375n 0 20p
+tran 5p 109.375n 0 50p
 wrdata first.txt v(outp) v(outn) v(xdut.vgp) v(xdut.vgn) v(xdut.cmc) v(xdut.cmb)
 .endc
 

@@ -51,6 +51,8 @@ ixp 0 inp dc 0 ac {inj_i}
 ixn 0 inn dc 0 ac {-inj_i}
 
 .control
+* one thread a run; ngspice otherwise spreads the BSIM4 devices over two
+set num_threads = 1
 set wr_singlescale
 set wr_vecnames
 option numdgt = 12

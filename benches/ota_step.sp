@@ -77,7 +77,13 @@ rdcbn bpn vcmi {rdc}
 * common-mode stand-in of unit gain straight onto cmc, as the toolchain notes found stable
 bcm cmc 0 v = v(cmb) + ((v(outp) + v(outn)) / 2 - vcm)
 
+* KLU in place of the default sparse solver: on the RC extraction of the ota a run at ss 125 C
+* took 146 s in a CI run with Sparse 1.3 and 31 s with KLU, and read 0.2985 % and 0.2981 %
+.options klu
+
 .control
+* one thread a run; ngspice otherwise spreads the BSIM4 devices over two
+set num_threads = 1
 set wr_singlescale
 set wr_vecnames
 option numdgt = 12

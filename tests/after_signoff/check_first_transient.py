@@ -65,10 +65,9 @@ def test_every_figure_was_read(values):
     assert not bad, f"not finite: {', '.join(bad)}"
 
 
-@pytest.mark.xfail(reason="extracted at tt 27 C in the sign-off run: four of the seven steps fall more "
-                          "than 5 % short (170.5 against 180, 55.2, 56.0 and 55.4 against 60 mV), while "
-                          "the schematic stays within 2 %; the steps fit a charge transfer 4.3 % low with "
-                          "-2 mV added each cycle (doc/integrator.md)")
+# With a 20 ps timestep ceiling the extracted run read four steps more than 5 % short (170.5, 55.2,
+# 56.0 and 55.4 mV); with 10, 50 and 100 ps the same deck reads within 0.4 mV of each other and
+# every step within 5 % (doc/integrator.md)
 def test_steps_match_the_charge_of_cs_and_ci(values):
     array = read_sizing(SIZING)["array"]
     hand = [step * 10 / array["ci_units"] for step in HAND_MV_AT_10_UNITS]

@@ -73,6 +73,59 @@ The first bench of the integrator cell itself is a check of function, not of a s
 
 The control node cmc, the virtual grounds and the CMFB capacitors have no DC path, so the run starts from initial conditions (outputs at vcm, virtual grounds at vcmi, cmc at 0.591 V) without uic; the operating point then solves every RC piece of those nets too. The deck selects the KLU solver: on the RC extraction (about 26000 resistors, most of them on the rails) one period took over ten minutes with ngspice's default Sparse 1.3 and about one minute with KLU.
 
+## Settle of the integrator (`benches/settle.sp`)
+
+The settle bench takes the extracted integrator across its whole output range in one phase 2 and reads how much of the step is left where phi2 falls. The levels, loads and port timing are those of the first transient (0.15 pF on each output, refp and refn at 0.9 and 0.3 V, phi1 falling 2 ns before phi2 rises). The run starts from initial conditions with outp - outn at -0.3 V, samples an input of +0.6/31 V differential in one phase 1, and then switches code 11 onto the DAC, which by charge takes the output to +0.3 V: (Cu/Ci)[31 (inp - inn) - (31 - 2n)(refp - refn)] = 0.1 (0.6 + 9 x 0.6) = 0.6 V. The second run of the same deck (`alterparam dir = -1` and `reset`) starts at +0.3 V with the opposite input and code 20 and steps back. The bits sit on DC sources, so they are stable long before phi2 rises.
+
+phi2 does not fall in this deck. It stays high for a 60 ns hold after the time where it would fall (15.375 ns), and the value at the end of the hold is the settled value, as in the OTA's step deck. `lubeloop/settle_bench.py` reads, for each direction, the error at 15.375 ns in % of the step (from just before phi2 rises to the end of the hold) and the largest error over the 0.5 ns before it, and prints the worse direction as `error_pct` and `envelope_pct`, then each direction's figures. A run fails when the output still moves by 0.01 % of the step over the last 10 ns of the hold, when phi2 is high before 7.76 ns or falls during the hold, when the deck's read time or phi2 edge differ from the port timing, and when a record is missing, garbled or cut short.
+
+The deck runs with Gear integration, KLU and a 200 ps ceiling on the timestep. The ceiling sets the cost of the hold: on the extraction at ss 125 C one direction took 141 s with 20 ps and 32 s with 200 ps, and read 6.2936 % and 6.2907 % (50 ps and 100 ps read 6.2908 % and 6.3026 %). The read is interpolated between samples at most 200 ps apart. The 60 ns hold comes from the same point: the down step overshoots and creeps back by about 0.2 mV with a time constant near 13 ns, which still moved 0.013 % of the step over the last 10 ns of a 40 ns hold and 0.004 % over those of a 60 ns hold.
+
+## Supply current of the integrator (`benches/supply.sp`)
+
+The supply bench runs the extracted integrator with the clocks going and six periods of the design case's own loop: the codes 16, 15, 13, 16, 13, 14 of the ideal behavioural run of the low tone from sample 32768 on, spread over the units by DWA from d[0], with the loop's input samples held on inp and inn (`tests/cases/supply/codes.toml`, written by `tests/cases/supply/make_codes.py`; `python3 -m lubeloop.supply` writes the deck's source lines from it). The bits and the input change 0.5 ns after phi1 falls. The 10 uA into ibias is drawn from vdd.
+
+Every counted source carries a charge meter: a current-controlled current source copies the source's current into a 10 pF capacitor, whose voltage ngspice integrates with the circuit's own method. The charge between two times is then a difference of two meter readings, which stays exact with a timestep ceiling of 200 ps, far longer than a clock edge. The trapezoid of the same source currents read the rising-edge charge of a 1 kOhm and 100 fF test load 6 % low at that ceiling (`tests/test_supply.py`). `lubeloop/supply.py` prints:
+
+| figure | meaning |
+|---|---|
+| idd_ua | charge from vdd over periods 3 to 6, divided by their length (the first two periods hold the start from the initial conditions) |
+| input_ua | charge that phi1, phi1d, phi2, phi2d and d[30:0] deliver in the 1 ns after each of their rising edges in the same periods, over the same length |
+
+An ideal source takes a gate's charge back when the gate falls, so the average current of a clock input reads near zero while a real driver spends C V f on it (design review G6). `input_ua` is that cost, which the modulator's clock generator and quantizer pay outside the block. A record that is missing, garbled, short of a column or of the counted periods, or with samples more than 200 ps apart, fails the run.
+
+## Time budget of the sign-off
+
+The sign-off must fit within 45 minutes on two cores, so that CI ends within 60. Every bench of the integrator runs on its RC extraction (25738 resistors and 11431 capacitors), which ngspice solves with KLU. What a run costs is set by its timestep more than by its simulated length. With a 20 ps ceiling every nanosecond took 3.5 to 3.9 s of one core. With a 200 ps ceiling the step is set by the circuit: a clocked period of the supply bench costs about 1.1 s of one core per simulated ns, a hold in phase 2 about 0.2 s, and parsing the netlist and the operating point about 13 s a run.
+
+The table gives the one-core time of every run of the sign-off of this tree, pinned to two cores with `-j 2` (`taskset -c 4,5 signoff run signoff/integrator.toml -j 2` in a copy of the tree, 35 min 34 s in all, of which spec took 1542 s and faults 591 s), and, for the benches of the plan that do not exist yet, an estimate at these rates for the stimulus their issue describes.
+
+| bench | cell | simulated per run | runs a point | points | one core | at ss 125 C | status |
+|---|---|---|---|---|---|---|---|
+| loopgain (phase 2 and hold loop) | ota | AC | 2 | 9 | 5.3 min | 11 s | in CI |
+| cmloop | ota | AC | 1 | 9 | 2.9 min | 12 s | in CI |
+| ota_step (20 ps ceiling) | ota | 81 ns | 1 | 9 | 4.6 min | 27 s | in CI |
+| integrator_first (50 ps ceiling) | integrator | 109 ns | 1 | 1 (tt 27 C) | 3.3 min | not run there | in CI |
+| settle (200 ps ceiling) | integrator | 2 x 75 ns, one phase 1, one phase 2 and a 60 ns hold a direction | 1 (both directions) | 9 | 13.7 min | 56 s | in CI |
+| supply (200 ps ceiling) | integrator | 94 ns, six clocked periods | 1 | 9 | 17.7 min | 118 s | in CI |
+| tail fault (the settling row alone, one job) | integrator | as settle | 1 | 9 | 9.8 min, all of it on one core | 67 s | in CI |
+| gain | integrator | a staircase to the levels nearest +-0.15 V, about 6 levels of one clocked period and a 15 ns hold | 1 | 9 | about 21 min | about 140 s | issue 19 |
+| range | integrator | the same staircase out to the rails, about 16 levels | 1 | 9 | about 53 min | about 350 s | issue 19 |
+| psrr | integrator | held in phase 2, a tone on vdd, a lock-in over two periods of a 2 MHz tone at a 1 ns ceiling | 10 samples | 1 (tt) | about 17 min | | issue 19 |
+| noise (.noise and a capacitance read) | ota and integrator | AC | 1 | 9 | a few min | | issue 20 |
+| noise (transient-noise check) | integrator | to be set in issue 20 | | 1 | not estimated | | issue 20 |
+| sndr (fit) | integrator | a charge-transfer sweep of about 64 clocked periods (1 us) | 1 | 9 | about 165 min | about 1100 s | issue 21 |
+
+The sign-off of this issue fits: 35.6 minutes on two cores, with the spec phase at 25.7 minutes and the faults at 9.9. The 45 minutes leave about 9.4 minutes on two cores for the benches of issues 19 to 21, and at these rates the staircases of the gain and range rows alone need about 37. So those issues cannot keep the stimuli as planned. These are the levers, by size:
+
+- The fit of the SNDR row cannot run at nine points on the extraction. It needs far fewer periods, or fewer points with a written reason.
+- The range and gain rows need far fewer levels, a hold that only lasts until the settled check passes, or one run that both read (a staircase whose first levels give the gain figure).
+- The tail fault costs 9.8 minutes on one core, because signoff runs a fault's row with one job. While the settling row fails without the fault, the fault cannot be caught, and it still runs every point.
+- integrator_first (3.3 min) can go once the settle and supply benches read the same edges. Its check passes now.
+- The cost per clocked nanosecond is set by the size of the extraction, most of whose resistors lie on vdd and vss in the tap rows of the gates and slices. A layout with fewer rail pieces would make every integrator bench cheaper.
+
+What this issue shortened: the settle hold runs 60 ns at a 200 ps ceiling in place of 40 ns at 20 ps, both directions run in one deck, the supply bench runs six periods in place of eight and counts four, and the first transient runs at a 50 ps ceiling in place of 20 ps. No limit changed.
+
 ## In the sign-off run
 
 `signoff/integrator.toml` runs these benches on the RC extraction of `ota` (`parasitics = "rc"`) at the nine points, as stretch rows that gate nothing but one:
@@ -82,4 +135,6 @@ The control node cmc, the virtual grounds and the CMFB capacitors have no DC pat
 - `extraction` (`lubeloop/extraction.py`, a command bench with no corners): it reads the extracted netlist of `ota` against the schematic netlist and prints the wiring of the folding nodes, outputs and inputs (every capacitor that touches the net, the RC pieces of a net counted as one), the couplings of the folding nodes to each other and to the outputs, and `stray_devices`, the number of extracted transistors that match no schematic device by model, size and nets and are no dummy with gate, drain and source on the rail of their well. LVS drops a device whose terminals all sit on one net, so a dummy shorted onto a signal net passes LVS while it loads that net (design review F1). `ota_stray_devices` is the one binding row of the OTA, at most 0; the wiring rows are stretch rows. `.ci/run` then checks that `design/ota_extracted.toml`, the committed summary that the parasitic model is tested against, is what the run extracted (2 % on every figure).
 - `cmloop` (`benches/cmloop.sp`, `lubeloop/cmloop.py`): the loop gain of the common-mode loop through cmc. The OTA sits in the phase-2 network of the loopgain bench, and Cc and Csc (0.05 pF each per side, Csc until the integrator's sizing sets it) connect each output to a sense node, which is the capacitive divider of the switched-capacitor CMFB in phase 2. Tian's probe breaks the loop between the sense node and cmc (a 0 V source and a current source into cmc, one AC run each). The sense node has no DC path, so the ideal common-mode loop of the other benches sets its DC level through 1e9 Ohm, whose pole against the divider lies near 800 Hz, five decades under the crossover. The post script prints the loop gain at 10 Hz, the crossover and the margin (`ota_cm_ugf`, `ota_cm_pm`); the design's floor is 45 degrees, which the sizer does not screen. `tests/test_cmloop.py` checks the measure against a single-pole loop worked by hand.
 - `integrator_first` at tt 27 C only (stretch rows `first_step1` to `first_step7`, `first_cm_error`, `first_cm_last`), as described above.
+- `settle` (the binding row `settling`, at most 0.5 %, and the stretch row `settling_envelope`) and `supply` (the binding row `supply`, at most 600 uA, and the stretch row `supply_inputs`) on the RC extraction of `integrator` at the nine points, as described above. `.ci/run` then runs `tests/after_signoff/check_settle.py`, which prints the settle figure at ss 125 C beside the OTA step bench's at the same point and keeps their disagreement as a listed miss, and `tests/after_signoff/check_supply_hand.py`, which compares the supply figure at ss 125 C with the hand figure of `lubeloop/supply_hand.py` within 10 %.
+- the fault `tail_half_width` (`tests/faults/tail_half_width.patch`), whose copy signoff rebuilds with `make netlist layout` and runs on the settling row alone.
 - `integrator_wiring` (`lubeloop/extraction.py --wiring`, a command bench with no corners): the capacitance of every extracted capacitor that touches vgp, vgn, bpp and bpn, the integrator's virtual grounds and the shared plates of its Cs units (stretch rows `integrator_wiring_vgp` and so on). The MIM units themselves are devices and are not counted.

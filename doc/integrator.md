@@ -95,21 +95,60 @@ The figures below come from a whole `signoff run signoff/integrator.toml -j 4` o
 
 The wiring is every extracted capacitor that touches the net (`integrator_wiring`); the MIM units themselves are devices and are not in it. On each virtual ground about 38 fF goes to vss, 30 fF to the shared plate of its side (in phase 2 the two are one node), 14 fF to the output of the same side and 6 fF to phi2. The 14 fF across Ci is almost all inside the Ci units (about 1.4 fF between the plates of each unit, outside its capm), and the Cs units carry the same share between their plates, so the ratio keeps. Moving the output track out of the row and the supply tracks between the outputs and the virtual grounds in the channel took 3.1 fF of it away (17.0 fF before). Most of the resistors lie on vdd and vss, in the tap rows of the gates and the slices and in the OTA's own rings.
 
+## Settling and supply current
+
+The settle and supply benches (`benches/settle.sp` and `benches/supply.sp`, described in `doc/benches.md`) run on the RC extraction at the nine points of the sign-off. The settle bench steps outp - outn across the whole range, -0.3 V to +0.3 V and back, in one phase 2 and reads the error where phi2 falls against the end of a 60 ns hold. The supply bench runs six periods of the design case's loop and averages the current from vdd over the last four. The figures below come from `signoff run signoff/integrator.toml -j 2` of this tree in a copy, pinned to two cores.
+
+| point | settle up (%) | settle down (%) | envelope (%) | idd (uA) | inputs (uA) |
+|---|---|---|---|---|---|
+| tt -40 C | 1.86 | 1.80 | 2.59 | 614.1 | 132.7 |
+| tt 27 C | 2.48 | 2.44 | 3.37 | 640.3 | 139.4 |
+| tt 125 C | 4.89 | 4.92 | 6.32 | 696.5 | 148.6 |
+| ss -40 C | 2.98 | 2.93 | 4.02 | 599.4 | 124.8 |
+| ss 27 C | 3.73 | 3.66 | 4.95 | 626.0 | 131.7 |
+| ss 125 C | 6.29 | 6.31 | 8.03 | 661.2 | 141.3 |
+| ff -40 C | 1.20 | 1.14 | 1.72 | 629.8 | 139.7 |
+| ff 27 C | 1.78 | 1.78 | 2.47 | 660.5 | 146.4 |
+| ff 125 C | 3.80 | 3.85 | 5.04 | 796.1 | 155.0 |
+
+The settling row (at most 0.5 %) misses at every point, by 2.4 to 12.6 times. The schematic reads 1.31 % at ss 125 C. The supply row (at most 600 uA) holds only at ss -40 C.
+
+### Why the integrator settles slowly
+
+The OTA alone in the step bench's network leaves 0.30 % at ss 125 C on its extraction, and the integrator leaves 6.3 %. The difference is capacitance that the OTA's benches do not carry. A study of the settle deck at ss 125 C (up direction, outside the sign-off, one element changed at a time in copies of the generated decks) found:
+
+- With every switch and the common-mode loop ideal, the schematic leaves 0.058 % with a time constant of 0.84 ns. Putting back the real vg switches alone gives 0.26 %, the vcmi switches 0.14 %, the DAC units and their gates 0.16 % and the switched-capacitor CMFB 0.30 %. Together they take the time constant to 1.47 ns and the error to 1.34 %. Cs at the ss capacitor corner is 873 fF where the OTA's benches take 750 fF, and each side's vg switches add about 200 fF when on.
+- On the extraction, zeroing every extracted capacitor on vgp, vgn, bpp, bpn, outp, outn and cmc brings 6.3 % down to 2.5 %. The other way round, adding those wiring totals to the schematic as capacitors to ground gives 5.36 %, and delaying phi2d by the 0.4 ns that the extracted gate chain adds gives 6.47 % with a 2.1 ns time constant, close to the extraction's 6.29 % and 2.0 ns. The wiring is about 230 fF a side on the virtual ground and shared plate together and about 130 fF a side on the outputs.
+- The common-mode jump of the virtual grounds at phi2's rising edge (0.88 to 1.12 V on the schematic) lifts the tail node from 0.30 to 0.49 V, but the input pair stays saturated, and an ideal vg switch that keeps the jump reads 1.09 %. The kick is not what slows the step.
+- The resistance of the reference lines, the phi2d and phi2db wires and the strength of the clock inverter each move the extracted figure by 0.2 points or less.
+
+The changes tried on the schematic copy, each with its cost: vg switches of 10 fingers in place of 28 and vcmi switches of 6 in place of 12 (0.96 %, 5.13 % on the extraction, but the sizer's vg RC target of 0.05 ns must go to about 0.14 ns), all OTA currents 20 % up (0.77 %, about 97 uA more, which the supply row does not have), Cc of one unit in place of two (1.14 %), faster DAC gates (1.24 %) and the cmfb devices at 8 fingers in place of 10 (1.28 %, which also brings the output common mode back up, because the cmfb devices now carry 50 uA where the design asks 40 uA). The four cheap ones together read 0.75 % without wiring, 1.23 % with a quarter of the extracted wiring and 3.77 % with all of it. Closing the row needs about 1.6 times more gm for the load, so it is a decision of the plan: budget the wiring and switch capacitance in the sizer's step bench, find current that the supply row does not have, or revisit Cs and the load. None of these changes is in this design, and the down direction, the other corners and the other rows were not run with them.
+
+### Supply current
+
+The OTA with its 10 uA reference takes 458 to 495 uA (`design/ota_accept.txt`), and the rest is the charge that the block's gates draw from vdd. `lubeloop/supply_hand.py` works that part out from the layout at ss 125 C: it finds the nets of the 62 NAND2 and 62 NOR2 outputs, phi2db and the 31 bit-inverter outputs by their devices in the extracted netlist, adds the wiring of each from the extraction to the device capacitance of the sizer's models, and counts the rising edges of the committed code sequence over the four periods. The gates charge 2174 fF a period (701 fF of it wiring), 167 uA at 64 MHz and 1.2 V, and with the OTA's 483.2 uA the hand figure is 650.2 uA against the bench's 661.2 uA (`tests/after_signoff/check_supply_hand.py`, which `.ci/run` runs after the sign-off, allows 10 %). The hand sum leaves out the gates' crossover current and the NOR2 middle nodes.
+
+The hand figure was made at ss 125 C only. At ff 125 C the bench reads 796.1 uA, about 130 uA over the OTA's 494.7 uA and a switching part of the same size, and that gap has not been taken apart. The leakage of the lvt gates at the fast hot corner is the first candidate and has not been measured. input_ua, the charge that the clock and bit inputs take on their rising edges, adds 125 to 155 uA that the modulator's clock generator and quantizer pay outside the block.
+
+### Tail fault
+
+`tests/faults/tail_half_width.patch` halves the fingers of the OTA's tail device (26 of 1.85 um in place of 52), and the fault's build remakes the schematic and both layouts. In the same sign-off run the faulted integrator read 9.94 % (ff -40 C) to 23.80 % (ss 125 C) on the settling row, with the output common mode near 0.82 V and a step that reaches only about +-0.19 V. Its hold still moves back towards the read, so the settle bench prints its figure only because the error minus the most the tail can still return, summed as a geometric series of the last two 10 ns windows, stays far over the limit. signoff counts no catch while the settling row fails without the fault too, so the fault stays on `signoff/pending`.
+
 ## First transient
 
-`benches/integrator_first.sp` (described in `doc/benches.md`) runs the extracted integrator at tt 27 C for seven periods with the codes 16, 14, 17, 15, 15, 16, 15 and both inputs at 0.6 V, and reads the differential output at each falling edge of phi2. In the sign-off run above it took 6 min 39 s.
+`benches/integrator_first.sp` (described in `doc/benches.md`) runs the extracted integrator at tt 27 C for seven periods with the codes 16, 14, 17, 15, 15, 16, 15 and both inputs at 0.6 V, and reads the differential output at each falling edge of phi2. The extracted column is from a `signoff run` of this tree pinned to two cores, where the run took 200 s with a 50 ps ceiling on the timestep.
 
-| cycle | code | by hand (mV) | extracted (mV) | schematic (mV) |
-|---|---|---|---|---|
-| 1 | 16 | -60 | -59.31 | -58.82 |
-| 2 | 14 | +180 | +170.51 | +176.90 |
-| 3 | 17 | -180 | -173.58 | -177.38 |
-| 4 | 15 | +60 | +55.21 | +59.15 |
-| 5 | 15 | +60 | +56.05 | +58.94 |
-| 6 | 16 | -60 | -59.39 | -59.34 |
-| 7 | 15 | +60 | +55.42 | +58.79 |
+| cycle | code | by hand (mV) | extracted, 50 ps (mV) | extracted, 10 ps (mV) | extracted, 20 ps (mV) | schematic (mV) |
+|---|---|---|---|---|---|---|
+| 1 | 16 | -60 | -58.65 | -58.76 | -59.31 | -58.82 |
+| 2 | 14 | +180 | +172.44 | +172.78 | +170.51 | +176.90 |
+| 3 | 17 | -180 | -171.68 | -171.27 | -173.58 | -177.38 |
+| 4 | 15 | +60 | +57.09 | +57.51 | +55.21 | +59.15 |
+| 5 | 15 | +60 | +57.90 | +58.31 | +56.05 | +58.94 |
+| 6 | 16 | -60 | -57.55 | -57.15 | -59.39 | -59.34 |
+| 7 | 15 | +60 | +57.23 | +57.63 | +55.42 | +58.79 |
 
-The schematic column is a `signoff sim --schematic` run of the same deck and sizing. The integrator steps by the charge of Cs over Ci in both directions, but the extracted cell misses the 5 % of the check in four of the seven cycles (`tests/after_signoff/check_first_transient.py` keeps it as a listed miss). Its steps fit a charge transfer 4.3 % low with -2 mV added each cycle, against about 1.7 % low on the schematic. The differential error of the virtual grounds is under 0.3 mV at the last four reads, so the shortfall is not a step left unsettled at the read. We have not found its cause yet. The settle bench of the next issue reads the same edges against a long hold and is where it will be taken apart.
+The 10 ps column is the same deck run directly in ngspice, outside signoff, on the same extraction (558 s of one core), and a 100 ps run read within 0.07 mV of the 50 ps one. The 20 ps column is the CI run of b7d1a55, which used a 20 ps ceiling. It is the odd one out by about 2 mV a cycle, so the shortfall of four steps that it showed was mostly numerical, and every step of the 10, 50 and 100 ps runs lies within the 5 % of `tests/after_signoff/check_first_transient.py`. The schematic column is a `signoff sim --schematic` run at 20 ps. The extracted steps still fall about 4 % short of the hand values where the schematic falls about 1.5 % short. The settle bench below shows that every step is still moving when phi2 falls, by 1.2 to 6.3 % of a full-scale step, and that explains a shortfall of this size.
 
 The output common mode ends at 0.557 V, 43 mV under vcm (0.561 V on the schematic), which misses the check's 10 mV. The CMFB settles where vcm + cmc - cmb equals the output common mode, and the OTA balances with cmc about 40 mV under cmb, because at cmc = cmb its sink halves carry 99.5 uA where the folded branch leaves 81 uA. This is a ratio of the OTA's sizing, not of the CMFB.
 
