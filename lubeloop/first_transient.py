@@ -150,15 +150,15 @@ def _pwl_high(line, moment):
 
 
 # record and reads
-def read_record(path):
-    """{column: array} of the deck's wrdata file, each time kept once; FirstTransientError when
-    it is missing, garbled or short of a column."""
+def read_record(path, columns=COLUMNS):
+    """{column: array} of a deck's wrdata file, each time kept once; FirstTransientError when
+    it is missing, garbled or short of one of the columns."""
     path = Path(path)
     if not path.is_file():
         raise FirstTransientError(f"the deck wrote no {path.name}")
     with open(path) as handle:
         header = handle.readline().split()
-    missing = [name for name in COLUMNS if name not in header]
+    missing = [name for name in columns if name not in header]
     if missing:
         raise FirstTransientError(f"{path.name} has no column {', '.join(missing)}")
     try:

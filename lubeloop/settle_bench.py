@@ -89,13 +89,9 @@ def read_record(path):
     """{column: array} of one direction's wrdata file; SettleError when it is missing, garbled,
     cut short or lacks a column."""
     try:
-        record = first_transient.read_record(path)
+        return first_transient.read_record(path, COLUMNS)
     except FirstTransientError as error:
         raise SettleError(str(error)) from None
-    missing = [name for name in COLUMNS if name not in record]
-    if missing:
-        raise SettleError(f"{Path(path).name} has no column {', '.join(missing)}")
-    return record
 
 
 def _check_record(record, read, stop):

@@ -8,7 +8,7 @@ from pathlib import Path
 
 import numpy as np
 
-from lubeloop import integrator
+from lubeloop import first_transient, integrator
 
 ROOT = Path(__file__).resolve().parent.parent
 DECK = ROOT / "benches" / "supply.sp"
@@ -20,18 +20,16 @@ class SupplyError(Exception):
     pass
 
 
-# port timing, s
-PERIOD = 15.625e-9
-RISE2 = 7.8125e-9
-EDGE = 0.05e-9
-# The bits and the inputs change 0.5 ns after phi1 falls, when both the input switches and the
-# reference switches of every unit are open. The bits of a period are set in the same period,
-# before phi2 rises, and its input one period ahead, so that phase 1 samples it.
-CHANGE = 6.3125e-9
+# Port timing as in the first transient. The bits and the inputs change 0.5 ns after phi1 falls,
+# when both the input switches and the reference switches of every unit are open. The bits of a
+# period are set in the same period, before phi2 rises, and its input one period ahead, so that
+# phase 1 samples it.
+PERIOD, RISE2, EDGE, CHANGE = (first_transient.PERIOD, first_transient.RISE2, first_transient.EDGE,
+                               first_transient.CHANGE)
 
 # levels, V
 VDD = 1.2
-VCM = 0.6
+VCM = first_transient.VCM
 VREF = 0.6          # full-scale differential peak, refp - refn
 
 # The first periods hold the start from the initial conditions and are not counted.
@@ -143,29 +141,10 @@ def rising_edges(bits, periods):
 def read_record(path, columns):
     """{column: array} of the deck's wrdata file, each time kept once; SupplyError when it is
     missing, garbled or short of a column."""
-    path = Path(path)
-    if not path.is_file():
-        raise SupplyError(f"the deck wrote no {path.name}")
-    with open(path) as handle:
-        header = handle.readline().split()
-    missing = [name for name in ["time", *columns] if name not in header]
-    if missing:
-        raise SupplyError(f"{path.name} has no column {', '.join(missing)}")
     try:
-        data = np.loadtxt(path, skiprows=1, ndmin=2)
-    except ValueError as error:
-        raise SupplyError(f"{path.name}: {error}") from None
-    if data.shape[0] < 2 or data.shape[1] != len(header):
-        raise SupplyError(f"{path.name} holds {data.shape[0]} rows of {data.shape[1]} columns "
-                          f"under a header of {len(header)}")
-    if not np.all(np.isfinite(data)):
-        raise SupplyError(f"{path.name} holds values that are not finite")
-    time = data[:, header.index("time")]
-    if np.any(np.diff(time) < 0):
-        raise SupplyError(f"{path.name}: time runs backwards")
-    # ngspice writes a breakpoint twice; keep the later of two equal times
-    keep = np.append(np.diff(time) > 0, True)
-    return {name: data[keep, column] for column, name in enumerate(header)}
+        return first_transient.read_record(path, ["time", *columns])
+    except first_transient.FirstTransientError as error:
+        raise SupplyError(str(error)) from None
 
 
 def check_span(record, start, stop, max_gap=MAX_GAP):
