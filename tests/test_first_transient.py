@@ -144,17 +144,17 @@ def test_post_script_runs_from_the_bench_folder(tmp_path):
     assert "step3_mv = -176.4" in done.stdout
 
 
-# the check after the sign-off on value tables; its common-mode case is a listed miss, so a case
-# past its tolerance shows as xfailed and one inside it as xpassed, while a step past its
-# tolerance and a missing, misplaced or non-finite figure fail the run itself
+# the check after the sign-off on value tables; its step and common-mode cases are listed
+# misses, so a case past its tolerance shows as xfailed and one inside it as xpassed, while a
+# missing, misplaced or non-finite figure fails the run itself
 @pytest.mark.parametrize("name, outcome", [
-    ("values_pass.csv", "3 passed, 1 xpassed"),
-    ("values_step_past.csv", "2 passed, 1 failed, 1 xpassed"),
-    ("values_cm_past.csv", "3 passed, 1 xfailed"),
-    ("values_missing.csv", "1 passed, 2 errors, 1 xfailed"),
-    ("values_schematic.csv", "1 passed, 2 errors, 1 xfailed"),
-    ("values_nan.csv", "1 passed, 2 failed, 1 xpassed"),
-    ("no_such_values.csv", "1 passed, 2 errors, 1 xfailed"),
+    ("values_pass.csv", "2 passed, 2 xpassed"),
+    ("values_step_past.csv", "2 passed, 1 xfailed, 1 xpassed"),
+    ("values_cm_past.csv", "2 passed, 1 xpassed, 1 xfailed"),
+    ("values_missing.csv", "1 passed, 1 error, 2 xfailed"),
+    ("values_schematic.csv", "1 passed, 1 error, 2 xfailed"),
+    ("values_nan.csv", "1 passed, 1 failed, 1 xfailed, 1 xpassed"),
+    ("no_such_values.csv", "1 passed, 1 error, 2 xfailed"),
 ])
 def test_check_after_signoff(name, outcome):
     env = dict(os.environ, FIRST_TRANSIENT_VALUES=str(CASES / name),

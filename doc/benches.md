@@ -121,10 +121,10 @@ The sign-off of this issue fits: 35.6 minutes on two cores, with the spec phase 
 - The fit of the SNDR row cannot run at nine points on the extraction. It needs far fewer periods, or fewer points with a written reason.
 - The range and gain rows need far fewer levels, a hold that only lasts until the settled check passes, or one run that both read (a staircase whose first levels give the gain figure).
 - The tail fault costs 9.8 minutes on one core, because signoff runs a fault's row with one job. While the settling row fails without the fault, the fault cannot be caught, and it still runs every point.
-- integrator_first (3.3 min) can go once the settle and supply benches read the same edges. Its check passes now.
+- integrator_first (3.3 min) can go once the settle and supply benches read the same edges.
 - The cost per clocked nanosecond is set by the size of the extraction, most of whose resistors lie on vdd and vss in the tap rows of the gates and slices. A layout with fewer rail pieces would make every integrator bench cheaper.
 
-What this issue shortened: the settle hold runs 60 ns at a 200 ps ceiling in place of 40 ns at 20 ps, both directions run in one deck, the supply bench runs six periods in place of eight and counts four, and the first transient runs at a 50 ps ceiling in place of 20 ps. No limit changed.
+What this issue shortened: the settle hold runs 60 ns at a 200 ps ceiling in place of 40 ns at 20 ps, both directions run in one deck, the supply bench runs six periods in place of eight and counts four, and the first transient runs at a 50 ps ceiling in place of 20 ps (its steps moved by at most 0.45 mV against a 10 ps run). No limit changed.
 
 ## In the sign-off run
 

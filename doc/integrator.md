@@ -136,19 +136,21 @@ The hand figure was made at ss 125 C only. At ff 125 C the bench reads 796.1 uA,
 
 ## First transient
 
-`benches/integrator_first.sp` (described in `doc/benches.md`) runs the extracted integrator at tt 27 C for seven periods with the codes 16, 14, 17, 15, 15, 16, 15 and both inputs at 0.6 V, and reads the differential output at each falling edge of phi2. The extracted column is from a `signoff run` of this tree pinned to two cores, where the run took 200 s with a 50 ps ceiling on the timestep.
+`benches/integrator_first.sp` (described in `doc/benches.md`) runs the extracted integrator at tt 27 C for seven periods with the codes 16, 14, 17, 15, 15, 16, 15 and both inputs at 0.6 V, and reads the differential output at each falling edge of phi2. The sign-off column is from the clean-clone CI run of this issue (50 ps ceiling on the timestep, 196 s), whose extraction is the same, line for line, as that of the pinned sign-off run above.
 
-| cycle | code | by hand (mV) | extracted, 50 ps (mV) | extracted, 10 ps (mV) | extracted, 20 ps (mV) | schematic (mV) |
-|---|---|---|---|---|---|---|
-| 1 | 16 | -60 | -58.65 | -58.76 | -59.31 | -58.82 |
-| 2 | 14 | +180 | +172.44 | +172.78 | +170.51 | +176.90 |
-| 3 | 17 | -180 | -171.68 | -171.27 | -173.58 | -177.38 |
-| 4 | 15 | +60 | +57.09 | +57.51 | +55.21 | +59.15 |
-| 5 | 15 | +60 | +57.90 | +58.31 | +56.05 | +58.94 |
-| 6 | 16 | -60 | -57.55 | -57.15 | -59.39 | -59.34 |
-| 7 | 15 | +60 | +57.23 | +57.63 | +55.42 | +58.79 |
+| cycle | code | by hand (mV) | sign-off, 50 ps (mV) | same extraction, 10 ps (mV) | other extraction, 50 ps (mV) | other extraction, 10 ps (mV) | schematic (mV) |
+|---|---|---|---|---|---|---|---|
+| 1 | 16 | -60 | -59.24 | -59.40 | -58.65 | -58.76 | -58.82 |
+| 2 | 14 | +180 | +170.41 | +170.76 | +172.44 | +172.78 | +176.90 |
+| 3 | 17 | -180 | -173.81 | -173.41 | -171.68 | -171.27 | -177.38 |
+| 4 | 15 | +60 | +54.93 | +55.36 | +57.09 | +57.51 | +59.15 |
+| 5 | 15 | +60 | +55.75 | +56.17 | +57.90 | +58.31 | +58.94 |
+| 6 | 16 | -60 | -59.68 | -59.28 | -57.55 | -57.15 | -59.34 |
+| 7 | 15 | +60 | +55.13 | +55.54 | +57.23 | +57.63 | +58.79 |
 
-The 10 ps column is the same deck run directly in ngspice, outside signoff, on the same extraction (558 s of one core), and a 100 ps run read within 0.07 mV of the 50 ps one. The 20 ps column is the CI run of b7d1a55, which used a 20 ps ceiling. It is the odd one out by about 2 mV a cycle, so the shortfall of four steps that it showed was mostly numerical, and every step of the 10, 50 and 100 ps runs lies within the 5 % of `tests/after_signoff/check_first_transient.py`. The schematic column is a `signoff sim --schematic` run at 20 ps. The extracted steps still fall about 4 % short of the hand values where the schematic falls about 1.5 % short. The settle bench below shows that every step is still moving when phi2 falls, by 1.2 to 6.3 % of a full-scale step, and that explains a shortfall of this size.
+The 10 ps columns are the same decks run directly in ngspice, outside signoff (about 600 s of one core each). The timestep moves no step by more than 0.45 mV. The other extraction is that of an earlier sign-off run of the same layout in another copy of the tree: its netlist numbers and splits the RC pieces of several nets differently, and it reads every step about 2 mV nearer the hand value. Why two extractions of one layout give steps 2 mV apart was not found. The schematic column is a `signoff sim --schematic` run at a 20 ps ceiling.
+
+In the sign-off's extraction four of the seven steps miss the 5 % of `tests/after_signoff/check_first_transient.py` (170.4 against 180 mV and 54.9, 55.8 and 55.1 against 60 mV), which keeps it as a listed miss. The steps fit a charge transfer about 4 % low, against about 1.7 % low on the schematic. The settle bench above finds every step still moving when phi2 falls, by 2.5 % of a full-scale step at tt 27 C, and that accounts for a shortfall of this size.
 
 The output common mode ends at 0.557 V, 43 mV under vcm (0.561 V on the schematic), which misses the check's 10 mV. The CMFB settles where vcm + cmc - cmb equals the output common mode, and the OTA balances with cmc about 40 mV under cmb, because at cmc = cmb its sink halves carry 99.5 uA where the folded branch leaves 81 uA. This is a ratio of the OTA's sizing, not of the CMFB.
 
