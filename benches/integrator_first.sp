@@ -16,11 +16,6 @@
 .param fall2 = 15.375n
 .param fall2d = 15.525n
 .param edge = 0.05n
-* On the schematic at tt 27 C the OTA's outputs balance at 0.6 V with cmc at 0.591 V, while
-* cmb is 0.626 V. cmc starts at the balance level, because from cmb the outputs fall by 80 mV
-* before the first phase 2 (cmc sees them through Cc against the gate load of the CMFB pair)
-* and are still 45 mV low after seven periods.
-.param cmc0 = 0.591
 
 vsupply vdd 0 {vdd}
 vground vss 0 0
@@ -49,9 +44,18 @@ xdut inp inn refp refn vss vss vss vss vss vss vss vss vss vss vss vss vss vss d
 clp outp vss {cload}
 cln outn vss {cload}
 
-* cmc, the virtual grounds and the CMFB capacitors have no DC path. The operating point is
-* solved with these nodes held (no uic), so that the other pieces of each extracted net settle too.
-.ic v(outp)={vcm} v(outn)={vcm} v(xdut.vgp)={vcmi} v(xdut.vgn)={vcmi} v(xdut.cmc)={cmc0}
+* The integrator's own balance: an operating point with the CMFB's DC relation as a stand-in on
+* cmc and the virtual grounds at vcmi, switched off (standin = 0) before the transient
+.param standin = 1
+.param out0 = {vcm}
+.param cmc0 = {vcm}
+bbalance_cmc xdut.cmc 0 i = {standin} * (v(xdut.cmc) - v(xdut.cmb) - (v(outp) + v(outn)) / 2 + {vcm})
+bbalance_vgp xdut.vgp 0 i = {standin} * (v(xdut.vgp) - {vcmi})
+bbalance_vgn xdut.vgn 0 i = {standin} * (v(xdut.vgn) - {vcmi})
+
+* The operating point of the transient is solved with these nodes held at the balance (no uic),
+* so that the other pieces of each extracted net settle too.
+.ic v(outp)={out0} v(outn)={out0} v(xdut.vgp)={vcmi} v(xdut.vgn)={vcmi} v(xdut.cmc)={cmc0}
 
 * KLU in place of the default sparse solver: on the RC extraction of the integrator (about 26000
 * resistors) one period took over ten minutes with Sparse 1.3 and about one minute with KLU
@@ -63,6 +67,17 @@ set num_threads = 1
 set wr_singlescale
 set wr_vecnames
 option numdgt = 12
+* balance first, then the transient starts from it
+op
+let out_balance = (v(outp) + v(outn)) / 2
+let cmc_balance = v(xdut.cmc)
+let cmb_balance = v(xdut.cmb)
+let vcm_level = v(vcm)
+wrdata balance.txt out_balance cmc_balance cmb_balance vcm_level
+alterparam out0 = $&out_balance
+alterparam cmc0 = $&cmc_balance
+alterparam standin = 0
+reset
 * Gear against stalls at clock edges, and a 50 ps ceiling on the timestep, which keeps the samples
 * around each read within the 50 ps that lubeloop.first_transient accepts
 option method = gear

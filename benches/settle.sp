@@ -13,7 +13,6 @@
 .param fall2 = 15.375n
 .param hold = 60n
 .param edge = 0.05n
-.param cmc0 = 0.591
 
 * direction of the step: 1 takes outp - outn from -0.3 V to +0.3 V (code 11 with a positive
 * input), -1 from +0.3 V to -0.3 V (code 20 with a negative input)
@@ -47,9 +46,18 @@ xdut inp inn refp refn vss vss vss vss vss vss vss vss vss vss vss dmid dmid dmi
 clp outp vss {cload}
 cln outn vss {cload}
 
-* The outputs start at the far end of the step, the common mode at vcm. The operating point is
-* solved with these nodes held (no uic), so that the other pieces of each extracted net settle too.
-.ic v(outp)={vcm - 0.15 * dir} v(outn)={vcm + 0.15 * dir} v(xdut.vgp)={vcmi} v(xdut.vgn)={vcmi} v(xdut.cmc)={cmc0}
+* The integrator's own balance: an operating point with the CMFB's DC relation as a stand-in on
+* cmc and the virtual grounds at vcmi, switched off (standin = 0) before the transient
+.param standin = 1
+.param out0 = {vcm}
+.param cmc0 = {vcm}
+bbalance_cmc xdut.cmc 0 i = {standin} * (v(xdut.cmc) - v(xdut.cmb) - (v(outp) + v(outn)) / 2 + {vcm})
+bbalance_vgp xdut.vgp 0 i = {standin} * (v(xdut.vgp) - {vcmi})
+bbalance_vgn xdut.vgn 0 i = {standin} * (v(xdut.vgn) - {vcmi})
+
+* The outputs start at the far end of the step around the balance. The operating point is solved
+* with these nodes held (no uic), so that the other pieces of each extracted net settle too.
+.ic v(outp)={out0 - 0.15 * dir} v(outn)={out0 + 0.15 * dir} v(xdut.vgp)={vcmi} v(xdut.vgn)={vcmi} v(xdut.cmc)={cmc0}
 
 .options klu
 
@@ -59,6 +67,17 @@ set num_threads = 1
 set wr_singlescale
 set wr_vecnames
 option numdgt = 12
+* balance first, then every transient starts from it
+op
+let out_balance = (v(outp) + v(outn)) / 2
+let cmc_balance = v(xdut.cmc)
+let cmb_balance = v(xdut.cmb)
+let vcm_level = v(vcm)
+wrdata balance.txt out_balance cmc_balance cmb_balance vcm_level
+alterparam out0 = $&out_balance
+alterparam cmc0 = $&cmc_balance
+alterparam standin = 0
+reset
 option method = gear
 * fall2 plus the hold, once a direction; reset rebuilds the circuit with the new dir
 tran 5p 75.375n 0 200p

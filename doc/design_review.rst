@@ -36,7 +36,7 @@ First review
      - The settling window had no room for the non-overlap, the phi2d skew and the two switches in series with Cs (about 1.8 ns of RC with 5/0.35 um switches), so the error came out near 0.86 %. Reading the output "after 7.8125 ns" would also fall after phi2 has opened.
      - serious
      - The window is budgeted item by item. The OTA time constant is at most 1.0 ns at ss 125 C with high capacitance, and the switch RC at most 0.2 ns. The error is read at the falling edge of phi2 against the value the same circuit reaches after a long hold.
-     - The settle bench, and a unit test of the settling measure on synthetic waveforms just inside and just past 0.5 %. Not covered yet: the settle bench of the integrator issue.
+     - The settle bench, and a unit test of the settling measure on synthetic waveforms just inside and just past 0.5 %. Covered: the settle bench (``benches/settle.sp``, ``lubeloop/settle_bench.py``) reads the error where phi2 falls against the end of a 60 ns hold on the RC extraction at the nine points in every sign-off, on the binding row ``settling``, and ``tests/test_settle.py`` and ``tests/test_settle_bench.py`` check the measure on synthetic waveforms just inside and just past 0.5 %. The row is open on ``signoff/pending``.
    * - R5
      - A PMOS pair at ff 125 C has an lvt \|VGS\| near 0.1 V, so with vcmi at 0.3 V it keeps only about 0.14 V of VSD and A0 falls to about 40 dB. At ss -40 C the same pair needs 0.75 V and leaves the tail no headroom.
      - serious
@@ -66,7 +66,7 @@ First review
      - With the tail at half width and cmc controlling only a small share of the sink current, the outputs run to a rail and a settle measure based on crossings voids the run.
      - minor
      - cmc controls at least 30 % of that current, and the settle bench measures at fixed times.
-     - The tail fault entry. Not covered yet: it comes with the settle bench (``unbuilt:fault:tail_half_width``). The sizer checks that cmc sets at least 30 % of the sink current (44 % in ``design/integrator.toml``).
+     - The tail fault entry. Partly: the fault ``tail_half_width`` (``tests/faults/tail_half_width.patch``) is in ``signoff/integrator.toml`` and runs on the settling row in every sign-off, and the settle bench reads at fixed times. signoff counts no catch while the settling row fails without the fault too, so the fault is open on ``signoff/pending``. The sizer checks that cmc sets at least 30 % of the sink current (44 % in ``design/integrator.toml``).
 
 Second review
 -------------
@@ -88,11 +88,11 @@ A second review of the plan (issue 6) added three cases. They change benches and
    * - C2
      - No bench loads the outputs with the next stage, so settling can pass on an unloaded output.
      - The integrator outputs carry a stated external load of 0.15 pF per side (0.1 pF for the next stage's sampling capacitor and 0.05 pF for the quantizer feedforward path). With the block's own CMFB capacitor of 0.05 pF this is the budget's 0.2 pF per side, and the OTA's own junctions and wiring come on top. The sizer and the loopgain, settle and fit benches connect it.
-     - Partly. The loopgain bench connects it (``benches/loopgain.sp``, 0.15 pF from each output to vss and 0.05 pF to cmc), and the first sizing was set with that bench. The integrator's first transient loads each output with it too (``benches/integrator_first.sp``). The settle and fit benches are later issues.
+     - Partly. The loopgain bench connects it (``benches/loopgain.sp``, 0.15 pF from each output to vss and 0.05 pF to cmc), and the first sizing was set with that bench. The integrator's first transient, settle and supply benches load each output with it too (``benches/integrator_first.sp``, ``benches/settle.sp``, ``benches/supply.sp``). The fit bench is a later issue.
    * - C3
      - The clocks leave only the 0.25 ns non-overlap between phi1 falling and phi2 rising, which is the time the quantizer and the DWA logic have to produce the DAC code.
      - The port timing lets phi1 fall early, so that a decision time of 2 ns is left before phi2 rises. phi2 keeps its length (half the period less the non-overlap), and phase 1 gives up the time.
-     - Partly: ``design/requirements.toml`` carries the port timing, and the requirements step takes the length of phi2 from it for the slew rate. The integrator's first transient runs with the port timing (``benches/integrator_first.sp``, ``lubeloop/first_transient.py``). The clocked benches of the spec rows come in the next issues, and their rows are open on ``signoff/pending`` (``integrator:spec:settling*`` and the other spec rows of the integrator).
+     - Partly: ``design/requirements.toml`` carries the port timing, and the requirements step takes the length of phi2 from it for the slew rate. The integrator's first transient, settle and supply benches run with the port timing (``benches/integrator_first.sp``, ``benches/settle.sp``, ``benches/supply.sp``), and the settle bench fails a deck whose read time or phi2 edge differ from it. The gain, range, noise and sndr benches come in issues 19 to 21 with the same timing, and their rows are open on ``signoff/pending``.
 
 Port timing for C3
 ~~~~~~~~~~~~~~~~~~
@@ -175,11 +175,11 @@ The plan was revised when the first OTA came back too slow after extraction, and
    * - E4
      - A two-pole loop at 160 MHz and 60 degrees settles to 0.5 % only after 6.34 ns and leaves 0.76 % at 5.71 ns; at 65 degrees it leaves 0.22 %.
      - Settling is budgeted from the two-pole step response, with a phase-2 margin of 65 to 76 degrees.
-     - Covered for the measure and the sizer: ``tests/test_settle.py`` checks the closed-form two-pole step against 0.76 % and 0.22 % and the step-error measure against it; the sizer accepts on the simulated step (under 0.35 % at ss 125 C) and a phase-2 margin of at least 65 degrees at all nine points, and its table screen bounds the step by the two-pole response (``tests/test_ota_sizer.py``). The settle bench of the integrator is a later issue.
+     - Covered: ``tests/test_settle.py`` checks the closed-form two-pole step against 0.76 % and 0.22 % and the step-error measure against it; the sizer accepts on the simulated step (under 0.35 % at ss 125 C) and a phase-2 margin of at least 65 degrees at all nine points, and its table screen bounds the step by the two-pole response (``tests/test_ota_sizer.py``). The integrator's settle bench (``benches/settle.sp``) reads the step with the same measure on the extraction at the nine points in every sign-off.
    * - E5
      - Reference switches sized for 0.2 ns of RC with a 26.6 fF unit need 2.7 um of PMOS and 1 um of NMOS, and 31 units toggling every period draw 41 to 62 uA against the 20 to 35 uA budgeted.
      - The switches are sized from the RC window at the worst corner and their toggled capacitance is in the supply budget (30 to 60 uA).
-     - Partly: the integrator sizer sizes the reference switches from the RC window at the worst of the nine points and prints the capacitance its gates charge in one period, 1957 fF from vdd at ff 125 C, 150 uA at 64 MHz, over the 30 to 60 uA budgeted (a listed miss in ``tests/test_integrator_sizer.py``, ``doc/integrator.md``). The supply bench is the next issue.
+     - Covered: the integrator sizer sizes the reference switches from the RC window at the worst of the nine points and prints the capacitance its gates charge in one period, 1324 fF from vdd at ff 125 C, 101.7 uA at 64 MHz, still over the 30 to 60 uA budgeted (a listed miss in ``tests/test_integrator_sizer.py``, ``doc/integrator.md``). The supply bench (``benches/supply.sp``, ``lubeloop/supply.py``) runs the clocks and six periods of the design case's codes on the extraction at the nine points in every sign-off, on the binding row ``supply``, and ``tests/after_signoff/check_supply_hand.py`` compares it at ss 125 C with a hand figure from the layout.
 
 Findings from the second extraction, and the review after them
 ---------------------------------------------------------------
@@ -205,7 +205,7 @@ The joint sizer's OTA, extracted in the channel floorplan, left 1.07 % of the st
    * - F3
      - A step error read at one instant moves with the phase of the residual ringing, and can pass only because the ringing crosses zero at the read.
      - The step bench also prints the largest error over the last 0.5 ns before the read, as a stretch row.
-     - Covered for the OTA: ``ota_step.error_max_pct`` (``ota_step_error_max``), 0.46 % at ss 125 C beside 0.30 % at the read; ``tests/test_settle.py`` checks it on ringing that crosses zero at the read and against the closed-form two-pole step. The integrator's settle bench is a later issue.
+     - Covered: ``ota_step.error_max_pct`` (``ota_step_error_max``), 0.46 % at ss 125 C beside 0.30 % at the read; ``tests/test_settle.py`` checks it on ringing that crosses zero at the read and against the closed-form two-pole step. The integrator's settle bench prints the same figure, worse direction, as ``settle.envelope_pct`` (the stretch row ``settling_envelope``), and ``tests/test_settle_bench.py`` checks it on ringing that crosses zero at the read.
    * - G1
      - A dummy whose gate sits on the rail but whose diffusion is shared with the row is an extra device to LVS.
      - Dummies behind a break on a diffusion of their own.
@@ -213,7 +213,7 @@ The joint sizer's OTA, extracted in the channel floorplan, left 1.07 % of the st
    * - G2
      - The benches as first written need about 95 minutes on two cores on the extracted integrator.
      - A budget in simulated time for every bench, the sign-off within 45 minutes on two cores.
-     - Partly: the OTA step deck's hold was cut from 200 ns to 50 ns after the read when the RC extraction made it slower, with a check that the output has stopped moving; the integrator's budget table comes with its benches.
+     - Partly: the OTA step deck's hold was cut from 200 ns to 50 ns after the read when the RC extraction made it slower, with a check that the output has stopped moving. ``doc/benches.md`` (Time budget of the sign-off) has the budget table, with the measured one-core time of every run of a sign-off pinned to two cores and an estimate for each bench of issues 19 to 21, which do not fit as planned.
    * - G3
      - A clocked open-loop psrr transient walks off within one period of the supply tone.
      - The psrr bench holds the integrator in phase 2 with the clocks stopped.
@@ -229,4 +229,70 @@ The joint sizer's OTA, extracted in the channel floorplan, left 1.07 % of the st
    * - G6
      - An ideal clock source gets a gate's charge back, so its average current hides the driver cost.
      - The supply bench prints the clock frequency times the rising-edge charge.
-     - Not covered yet: the supply bench is a later issue.
+     - Covered: the supply bench (``benches/supply.sp``, ``lubeloop/supply.py``) meters the charge of every clock and bit source and prints ``input_ua``, the charge that phi1, phi1d, phi2, phi2d and d[30:0] deliver in the 1 ns after each rising edge, over the counted periods (the stretch row ``supply_inputs``, at the nine points in every sign-off). ``tests/test_supply.py`` checks the meter on the rising edges of a pulse into 100 fF through 1 kOhm, where the source's average current over whole periods reads near zero.
+
+Findings from the integrator's first extraction, and the review after them
+--------------------------------------------------------------------------
+
+The integrator drawn around the redrawn OTA missed settling at every point and supply at eight of nine. Two studies of its schematic, changing one element at a time in copies of the sign-off decks, found seven causes (H1 to H7), and a review of the revised plan found six more cases between the parts (J1 to J6). The figures in the failing cases are those of the studies and the review.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 30 30
+
+   * - id
+     - failing case
+     - fix
+     - test or run, and status
+   * - H1
+     - The OTA was sized in its own step network, without the integrator's switches, CMFB and wiring. The real switches and CMFB take the time constant from 0.84 to 1.48 ns (0.058 % to 1.31 % at ss 125 C), and the extracted wiring added as capacitors takes the schematic to 5.21 % (6.29 % on the extraction). Scaling every OTA finger meets 0.5 % with that wiring only at 2.3 times, about 1 mA, because the OTA's own capacitance grows with it.
+     - The integrator is sized as one circuit, on its schematic settle and supply benches with a parasitic model of its nets. The layout is drawn to at most 60 fF on the virtual ground and shared plate together and 30 fF on each output, a side, and the schematic target is 0.3 % at ss 125 C with that wiring.
+     - Not covered yet. The integrator is not yet sized as one circuit (issue 29), and the wiring budget and the wiring model come with issues 27 and 28. The settling row runs at nine points on the extraction in every sign-off and misses ([sign-off]).
+   * - H2
+     - The vg switch was sized to a 0.05 ns RC, 136 um of native device with 266 fF on the node when on. At two or three times its on-resistance the error falls from 1.31 to 0.92 %. A PMOS or a transmission gate there is worse (1.8 to 10.9 %), and vcmi at 0.8 V needs 15 % less native width.
+     - The vg and vcmi widths are chosen where the simulated settle error is least, with both resistance and capacitance in the run, and vcmi keeps at least 40 mV of tail margin at every point.
+     - Not covered yet: the vg and vcmi widths at the settle optimum, with the sizer's record at half and twice the width, are issue 27.
+   * - H3
+     - At ff 125 C the logic leaked about 120 uA, because pfet_01v8_lvt at L = 0.35 um has a threshold near zero there (0.4 to 0.6 uA/um off) and each gate leaks while its output is low (the clock inverter alone 31 uA while phi2d is high). At tt 27 C the same gates leak under 1 uA.
+     - Logic gates use the kit's standard-threshold devices, sized for their edges, and leakage at ff 125 C is counted in the supply row. The device list of the specification stays for the OTA and every switch.
+     - Covered: the gates are nfet_01v8 and pfet_01v8 at 0.15 um (``design/integrator.toml``); ``lubeloop/held.py`` holds the schematic's clocks in each phase at ff 125 C and takes the OTA (metered at its vdd pin) and the 10 uA reference off; 9.34 uA weighted against 10 uA (122.1 uA with the lvt gates); ``tests/test_held.py`` reruns the ff 125 C runs in CI, fails over 10 uA, and tests the judgement at 9.99 and 10.01 uA.
+   * - H4
+     - The gates toggled 1957 fF a period, 149 uA at ff 125 C, against 30 to 60 uA budgeted, because the reference switches were sized to a 0.15 ns window and the clock inverter drove 688 fF.
+     - Gate switching has a budget of 60 uA at ff 125 C, and the reference switch widths and gate sizes are in the same search as the settle error.
+     - Partly: the supply bench and its hand check (``tests/after_signoff/check_supply_hand.py``) run in every sign-off; the sizer's switching charge is 101.7 uA at ff 125 C, still over the 60 uA budget (a listed miss in ``tests/test_integrator_sizer.py``); the reference switch widths and gate sizes are not yet in the search with the settle error (issues 27 and 29).
+   * - H5
+     - The RC extraction of the first layout (about 26000 resistors, most on rails and rings) costs about 1.3 s of one core per clocked simulated ns. Settle and supply alone took the sign-off to 35 minutes on two cores, and the gain, range, noise, psrr and sndr benches as drafted would add about as much again, past the 45 minutes that a 60-minute CI leaves for the sign-off.
+     - The cost is designed: small netlists from wide rail straps, held circuits at a coarse timestep, levels from initial conditions, noise from .noise, one clocked deck per point for the fit, and the OTA step bench out of the sign-off once the integrator has its own.
+     - Partly: ``doc/benches.md`` keeps the budget table with the measured cost per simulated ns; the small netlist comes with the redraw (issue 28).
+   * - H6
+     - Every integrator bench started cmc and the outputs from the balance found at tt 27 C. At ff 125 C the settle bench then held the output common mode at 0.39 to 0.42 V against vcm 0.6 V, and the supply bench's common mode still moved 0.12 V over its counted periods, so a held bench measured the OTA at the wrong operating point.
+     - Initial conditions come from each point's own balance, and every held bench fails when the output common mode is more than 20 mV from its balance at the read.
+     - Covered: the first transient, settle and supply benches find the integrator's own balance inside each run (``lubeloop/balance.py``), and the settle bench prints the distance of the output common mode at the read from it as ``settle.cm_offset_mv``, which the binding row ``settling_cm_offset`` holds to 20 mV; ``tests/test_balanced_start.py`` runs the settle deck on the schematic at ff 125 C from tt 27 C's balance and the check fails it. A run from its own balance also misses the 20 mV (21 to 35 mV on the schematic, [sign-off] on the extraction), because the vg switches' channel charge moves the common mode in the first phase 2; that case is a listed miss.
+   * - H7
+     - The rails and rings carry about 18400 of the 25700 extracted resistors. The settle deck at ss 125 C reads 6.31 % on the extraction as it is and 5.04 % with every rail piece merged into an ideal rail, and runs in 44 s instead of 71 s, so the rails' resistance costs 1.3 points of settling and a third of the run time.
+     - Rails and rings are wide straps with few resistive pieces. The logic and the OTA have straps of their own, joined only at the ports, so the gates' switching current does not cross the OTA's source and tail connections.
+     - Not covered yet: rails as wide straps and separate straps for the logic and the OTA are the redraw of issue 28.
+   * - J1
+     - The switched-capacitor CMFB settles where out_cm = vcm + cmc - cmb, and the OTA balances with cmc 40 to 54 mV under cmb. A start from a continuous common-mode loop that holds out_cm at vcm is then about 51 mV off, and a 20 mV check voids a correct run. Under the tail fault the balance is near 0.82 V, and from the good circuit's balance the settle bench prints nothing, so the fault cannot count.
+     - The balance is the CMFB's own DC relation, cmc = cmb + (out_cm - vcm), computed inside each run from the netlist under test, so a faulted copy finds its own. The 20 mV check is made at the read of held benches.
+     - Covered: the balance is the CMFB's own DC relation as a stand-in, solved from the netlist under test in each run; ``tests/test_balance.py`` holds it to 2 mV (cases at 1.9 and 2.1 mV) and every deck to the same balance lines; the tail fault's copy finds its own balance (0.68 V at ss 125 C on the schematic) and prints a settling figure ([sign-off]).
+   * - J2
+     - The switched gate nets (phi2db, the NAND2 and NOR2 outputs and the bit-inverter outputs) charged 701 fF of wiring a period on the first layout, 54 uA by themselves, and no layout target covered them.
+     - The switched gate nets have a wiring target of their own, at most 200 fF charged a period (15 uA at ff 125 C), in the budget table, the floorplan's targets and the wiring model.
+     - Not covered yet: the 200 fF wiring target of the switched gate nets comes with the floorplan of issue 28; the supply hand check reads that wiring from the extraction today.
+   * - J3
+     - pfet_01v8 at L = 0.15 um is weakest cold (48.6 uA at ss -40 C against 112.7 uA at ss 125 C for W = 2.03 um), so gates sized at ss 125 C are 2.3 times slower cold, and sized cold their held leakage doubles. A check per phase fails phase 2 (11.1 uA) where the time-weighted figure is 8.2 uA, and a held run that counts the 10 uA reference can never pass.
+     - Gates are sized at the worst of the nine points, with nfet_01v8 and pfet_01v8 in the tables. Leakage is judged with the phases weighted by their time and the OTA and its reference taken off, against 10 uA. If the gates still leak more, the gating changes, not the budget.
+     - Covered: nfet_01v8 and pfet_01v8 are in the gm/ID tables at every point, the gates are sized at the worst of the nine points, the leakage is judged with the phases weighted by time and the OTA and reference taken off, and the gating was changed (NAND2 and inverter for refn, no clock inverter) rather than the budget.
+   * - J4
+     - Switch widths and the OTA were to be chosen on the settle bench at ss 125 C only, but the worst point moves cold as the OTA gets faster and the gates slower. The one candidate of the studies that met 0.5 % at ss 125 C with all the wiring read 0.549 % at ss -40 C.
+     - The width choice and the OTA's acceptance take the worse of ss 125 C and ss -40 C in both directions, and the accepted point's schematic settle runs at all nine points before the design files are regenerated.
+     - Not covered yet: the width choice at the worse of ss 125 C and ss -40 C in both directions is issue 27; the settle bench already prints both directions at nine points.
+   * - J5
+     - Once the integrator sizer chooses widths from settle runs (about 8 s each, tens of runs), its unit test, which reruns the whole sizer, takes minutes of the 15 that CI leaves outside the sign-off (estimate).
+     - The simulated search runs on request and writes each run to its record. The unit test checks the committed file against the record, and CI re-simulates only the chosen point and its half and twice widths.
+     - Partly: the held runs are recorded by ``make integrator-held`` in ``design/integrator_held.txt`` and CI re-simulates only ff 125 C (``tests/test_held.py``); the simulated width search with its record is issue 27.
+   * - J6
+     - The vcmi switch is open in phase 2, so the settle error falls as it narrows and a rule of least settle error lands on the narrowest width. At one finger about 2.4 % of each sample is left unsettled when phi1 falls (arithmetic), an input-coefficient error that no bench before the fit sees.
+     - The vcmi switch keeps a phase-1 floor: its plate is back within 0.5 % of its excursion when phi1 falls at the worst point. The settle optimum applies only above that floor, and the phase-1 residual is printed in the switch record.
+     - Not covered yet: the vcmi switch's phase-1 floor is issue 27.

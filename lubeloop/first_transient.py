@@ -7,7 +7,8 @@ from pathlib import Path
 
 import numpy as np
 
-from lubeloop import integrator
+from lubeloop import balance, integrator
+from lubeloop.balance import BalanceError
 
 ROOT = Path(__file__).resolve().parent.parent
 DECK = ROOT / "benches" / "integrator_first.sp"
@@ -250,7 +251,10 @@ def post(argv=None):
     folder = Path(argv[0] if argv else os.environ.get("SIGNOFF_DIR", "."))
     try:
         values = figures(read_record(folder / RECORD))
-    except FirstTransientError as failure:
+        start = balance.read(folder / balance.RECORD)
+        values["balance_v"] = start["out_balance"]
+        values["cmc_balance_v"] = start["cmc_balance"]
+    except (FirstTransientError, BalanceError) as failure:
         print(f"integrator_first: FAIL: {failure}", file=sys.stderr)
         return 1
     for name, value in values.items():

@@ -40,6 +40,9 @@ class Device:
 DEVICES = {
     "nfet_01v8_lvt": Device("nfet_01v8_lvt", 1, (0.35, 0.5, 0.7, 1.0, 1.5, 2.5)),
     "pfet_01v8_lvt": Device("pfet_01v8_lvt", -1, (0.35, 0.5, 0.7, 1.0, 1.5, 2.5)),
+    # standard threshold, for the logic gates only
+    "nfet_01v8": Device("nfet_01v8", 1, (0.15, 0.25, 0.35, 0.5)),
+    "pfet_01v8": Device("pfet_01v8", -1, (0.15, 0.25, 0.35, 0.5)),
     # the kit bins the native device from 0.5 to 0.908 um only
     "nfet_03v3_nvt": Device("nfet_03v3_nvt", 1, (0.5, 0.6, 0.75, 0.9)),
 }

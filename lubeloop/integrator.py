@@ -22,6 +22,9 @@ PORTS = (["inp", "inn", "refp", "refn"] + [f"d[{k}]" for k in range(BITS - 1, -1
 
 NFET = "nfet_01v8_lvt"
 PFET = "pfet_01v8_lvt"
+# logic gates use standard-threshold devices, since the lvt PMOS leaks near 0.5 uA/um at ff 125 C
+LOGIC_N = "nfet_01v8"
+LOGIC_P = "pfet_01v8"
 NATIVE = "nfet_03v3_nvt"
 MIM = "cap_mim_m3_1"
 
@@ -55,48 +58,41 @@ class Cell:
     instances: list
 
 
-def inverter():
-    return Cell("inverter", ["a", "y", "vdd", "vss"], [
-        Device("mp", "inverter_p", PFET, "y", "a", "vdd", "vdd"),
-        Device("mn", "inverter_n", NFET, "y", "a", "vss", "vss"),
+def inverter(name="inverter"):
+    return Cell(name, ["a", "y", "vdd", "vss"], [
+        Device("mp", f"{name}_p", LOGIC_P, "y", "a", "vdd", "vdd"),
+        Device("mn", f"{name}_n", LOGIC_N, "y", "a", "vss", "vss"),
     ], [], [])
 
 
-def nand2():
-    return Cell("nand2", ["a", "b", "y", "vdd", "vss"], [
-        Device("mpa", "nand2_p", PFET, "y", "a", "vdd", "vdd"),
-        Device("mpb", "nand2_p", PFET, "y", "b", "vdd", "vdd"),
-        Device("mna", "nand2_n", NFET, "y", "a", "mid", "vss"),
-        Device("mnb", "nand2_n", NFET, "mid", "b", "vss", "vss"),
+def nand2(name="nand2"):
+    """NAND of a bit (a) and phi2d (b). The bit only changes while phi2d is low, so the PMOS on
+    a never makes an edge. It only holds the output high and has a role of its own (hold)."""
+    return Cell(name, ["a", "b", "y", "vdd", "vss"], [
+        Device("mpa", f"{name}_hold", LOGIC_P, "y", "a", "vdd", "vdd"),
+        Device("mpb", f"{name}_p", LOGIC_P, "y", "b", "vdd", "vdd"),
+        Device("mna", f"{name}_n", LOGIC_N, "y", "a", "mid", "vss"),
+        Device("mnb", f"{name}_n", LOGIC_N, "mid", "b", "vss", "vss"),
     ], [], [])
 
 
-def nor2():
-    return Cell("nor2", ["a", "b", "y", "vdd", "vss"], [
-        Device("mpa", "nor2_p", PFET, "mid", "a", "vdd", "vdd"),
-        Device("mpb", "nor2_p", PFET, "y", "b", "mid", "vdd"),
-        Device("mna", "nor2_n", NFET, "y", "a", "vss", "vss"),
-        Device("mnb", "nor2_n", NFET, "y", "b", "vss", "vss"),
-    ], [], [])
+def refn_nand():
+    return nand2("refn_nand")
 
 
-def clock_inverter():
-    """phi2d inverted for the units' NOR gates; larger than the bit inverters."""
-    return Cell("clock_inverter", ["a", "y", "vdd", "vss"], [
-        Device("mp", "clock_p", PFET, "y", "a", "vdd", "vdd"),
-        Device("mn", "clock_n", NFET, "y", "a", "vss", "vss"),
-    ], [], [])
+def refn_driver():
+    return inverter("refn_driver")
 
 
 def dac_unit():
-    """One unit of the capacitive DAC with its three switches and the two gates of its bit.
+    """One unit of the capacitive DAC with its three switches and the gates of its bit.
 
-    refp is passed while bit and phi2d are both high (NAND into the PMOS switch), refn while
-    bit is low and phi2d high (NOR of bit and phi2db into the NMOS switch), so the two
-    reference switches of a unit are never on together.
+    refp is passed while bit and phi2d are both high (a NAND into the PMOS switch), refn while
+    bitb and phi2d are (a NAND and an inverter into the NMOS switch), so the two reference
+    switches of a unit are never on together.
     """
     return Cell("dac_unit",
-                ["in", "plate", "refp", "refn", "bit", "phi1d", "phi2d", "phi2db", "vdd", "vss"], [
+                ["in", "plate", "refp", "refn", "bit", "bitb", "phi1d", "phi2d", "vdd", "vss"], [
                     Device("m_in", "input", NATIVE, "tp", "phi1d", "in", "vss"),
                     Device("m_refp", "refp", PFET, "tp", "gp", "refp", "vdd"),
                     Device("m_refn", "refn", NFET, "tp", "gn", "refn", "vss"),
@@ -105,13 +101,16 @@ def dac_unit():
                 ], [
                     Instance("x_nand", "nand2", {"a": "bit", "b": "phi2d", "y": "gp",
                                                  "vdd": "vdd", "vss": "vss"}),
-                    Instance("x_nor", "nor2", {"a": "bit", "b": "phi2db", "y": "gn",
-                                               "vdd": "vdd", "vss": "vss"}),
+                    Instance("x_refn_nand", "refn_nand", {"a": "bitb", "b": "phi2d", "y": "gnb",
+                                                          "vdd": "vdd", "vss": "vss"}),
+                    Instance("x_refn_driver", "refn_driver", {"a": "gnb", "y": "gn",
+                                                              "vdd": "vdd", "vss": "vss"}),
                 ])
 
 
 def integrator(ci_units, cc_units, csc_units):
-    """The top cell. The p side's units take d[k]; the n side's take its inverse db[k]."""
+    """The top cell. The p side's units take d[k] as their bit and db[k] as its inverse; the n
+    side's take them the other way round."""
     devices, capacitors, instances = [], [], []
 
     for side in "pn":
@@ -136,15 +135,12 @@ def integrator(ci_units, cc_units, csc_units):
     for k in range(BITS):
         instances.append(Instance(f"x_bit{k}", "inverter", {"a": f"d[{k}]", "y": f"db[{k}]",
                                                               "vdd": "vdd", "vss": "vss"}))
-    for side, source in (("p", "d"), ("n", "db")):
+    for side, source, inverse in (("p", "d", "db"), ("n", "db", "d")):
         for k in range(BITS):
             instances.append(Instance(f"x_u{side}{k}", "dac_unit", {
                 "in": f"in{side}", "plate": f"bp{side}", "refp": "refp", "refn": "refn",
-                "bit": f"{source}[{k}]", "phi1d": "phi1d", "phi2d": "phi2d", "phi2db": "phi2db",
+                "bit": f"{source}[{k}]", "bitb": f"{inverse}[{k}]", "phi1d": "phi1d", "phi2d": "phi2d",
                 "vdd": "vdd", "vss": "vss"}))
-
-    instances.append(Instance("x_clock", "clock_inverter", {"a": "phi2d", "y": "phi2db",
-                                                             "vdd": "vdd", "vss": "vss"}))
 
     # outp feeds back to the OTA's inn, so the p side's virtual ground is inn
     instances.append(Instance("x_ota", "ota", {
@@ -156,7 +152,7 @@ def integrator(ci_units, cc_units, csc_units):
 
 def cells(ci_units, cc_units, csc_units):
     """Every cell of ours below and including the integrator, leaves first (the ota apart)."""
-    return [inverter(), nand2(), nor2(), clock_inverter(), dac_unit(),
+    return [inverter(), nand2(), refn_nand(), refn_driver(), dac_unit(),
             integrator(ci_units, cc_units, csc_units)]
 
 

@@ -30,12 +30,12 @@ CAP_CORNER = {"tt": "nom", "ss": "high", "ff": "low"}
 # lvt switches at the table's least L; natives where the switch data was swept
 LVT_L = 0.35
 NATIVE_L = 0.5
-# gates at the kit's least L; its pfet_01v8_lvt has no model under 0.35 um
-GATE_L = {"nfet_01v8_lvt": 0.15, "pfet_01v8_lvt": 0.35}
+# gates at the kit's least L, in standard-threshold devices
+GATE_L = {integrator.LOGIC_N: 0.15, integrator.LOGIC_P: 0.15}
 WF_MIN, WF_MAX, GRID = 0.42, 5.0, 0.01
 # The layout draws these gates with one finger a device, and the vcmi and vg switches of a side
 # on one native diffusion, which needs a common l and wf and an even nf on each.
-SINGLE_FINGER = ("nand2", "nor2", "inverter")
+SINGLE_FINGER = ("nand2", "refn_nand", "inverter")
 SHARED_DIFFUSION = ("vcmi", "vg")
 WIDTH_MAX = 100.0               # um, the most a holding switch is widened to
 
@@ -65,15 +65,23 @@ CM_LEAK_SHARE = 0.2             # of the OTA sizer's VDS margin, on the common m
 CMFB_SHARE_MIN = 0.3
 CC_UNITS, CSC_UNITS = 2, 1
 # Edges, 10 to 90 % at the worst point. phi2d and phi2 rise together at 7.8125 ns, so the
-# reference switches turn on one or two gate edges into phase 2. A 150 ps edge is 2 % of the
-# 7.5625 ns of phase 2, which the settle bench measures. A bit settles 2 ns before phi2 rises.
-EDGES = {"nand2": 150e-12, "nor2": 150e-12, "clock": 150e-12, "inverter": 200e-12}
+# reference switches turn on one (refp) or two (refn) gate edges into phase 2. A 150 ps edge is
+# 2 % of the 7.5625 ns of phase 2, which the settle bench measures. The bits change 1.5 ns before
+# phi2 rises, so a bit inverter can take 500 ps. That keeps its PMOS small, and at ff 125 C the
+# PMOS of every bit inverter whose output is low leaks in both phases.
+EDGES = {"nand2": 150e-12, "refn_driver": 150e-12, "refn_nand": 150e-12, "inverter": 500e-12}
 EDGE_SWING = 0.8
 WIRE = 2e-15                    # F per net a unit hangs on
 BIT_RISES = 0.5                 # rising edges of a bit in one period, at most
 PLAN_SUPPLY_UA = (30.0, 60.0)
+# Static current of the gates at ff 125 C, phi2d low and high weighted by their time. The
+# PMOS on a NAND2's bit input only holds its output, so it is kept at the least width.
+LEAK_POINT = ("ff", 125)
+LEAK_LIMIT_UA = 10.0
+HOLD_WIDTH = WF_MIN
 
 NATIVE, NFET, PFET = integrator.NATIVE, integrator.NFET, integrator.PFET
+LOGIC_N, LOGIC_P = integrator.LOGIC_N, integrator.LOGIC_P
 SWITCHES = {"input": NATIVE, "refp": PFET, "refn": NFET, "vcmi": NATIVE, "vg": NATIVE,
             "cmfb_vcm": NATIVE, "cmfb_cmb": NATIVE, "cmfb_out": NATIVE, "cmfb_cmc": NATIVE}
 CMFB_ROLES = ("cmfb_vcm", "cmfb_cmb", "cmfb_out", "cmfb_cmc")
@@ -81,9 +89,11 @@ CMFB_ROLES = ("cmfb_vcm", "cmfb_cmb", "cmfb_out", "cmfb_cmc")
 PHASE1 = {"input", "vcmi", "cmfb_vcm", "cmfb_cmb"}
 PHASE2 = {"vg", "cmfb_out", "cmfb_cmc"}
 PHASE2_P, PHASE2_N = PHASE2 | {"refp"}, PHASE2 | {"refn"}
-GATES = ("nand2", "nor2", "inverter", "clock")
-# (NMOS width, PMOS width over the mobility ratio) per unit of the equivalent inverter's NMOS
-GATE_SHAPE = {"nand2": (2, 1), "nor2": (1, 2), "inverter": (1, 1), "clock": (1, 1)}
+# in the order they are sized, each before the gate that drives it
+GATES = ("nand2", "refn_driver", "refn_nand", "inverter")
+NANDS = ("nand2", "refn_nand")
+# devices in series in the pull-down and the pull-up
+GATE_SHAPE = {"nand2": (2, 1), "refn_nand": (2, 1), "refn_driver": (1, 1), "inverter": (1, 1)}
 
 
 class SizerError(ValueError):
@@ -124,6 +134,7 @@ class Inputs:
     phase1: float                   # s, phi1 high
     phase2: float                   # s, phi2 high
     phase1d: float                  # s, phi1d high
+    phase2d: float                  # s, phi2d high
     ratio: float                    # required Cs/Ci
     tolerance: float                # %
     unit_width: float               # um
@@ -164,6 +175,8 @@ def read_requirements(path):
             "phase1": (timing["phi1_fall_ns"] - timing["phi1_rise_ns"]) * 1e-9,
             "phase2": (timing["phi2_fall_ns"] - timing["phi2_rise_ns"]) * 1e-9,
             "phase1d": (timing["phi1d_fall_ns"] - timing["phi1_rise_ns"]) * 1e-9,
+            # phi2d rises with phi2
+            "phase2d": (timing["phi2d_fall_ns"] - timing["phi2_rise_ns"]) * 1e-9,
             "ratio": scaling["cs_over_ci"], "tolerance": scaling["cs_over_ci_tolerance_pct"],
             "unit_width": caps["unit_width_um"], "unit_ff": caps["unit_ff"], "vref": case["vref_v"]}
 
@@ -243,6 +256,12 @@ def worst_path(figures):
     return (point, *figures[point])
 
 
+def worst_edges(figures):
+    """((point, fall), (point, rise)) of the slowest fall and the slowest rise in
+    {point: (fall, rise)}."""
+    return worst({p: edge[0] for p, edge in figures.items()}), worst({p: edge[1] for p, edge in figures.items()})
+
+
 def fingers(width, least=WF_MIN):
     """(wf, nf) on the grid for at least this total width."""
     if not math.isfinite(width):
@@ -285,10 +304,23 @@ def edge_misses(sizes, timing):
     return misses
 
 
+def check_leakage(leakage, limit_ua=LEAK_LIMIT_UA):
+    """Fail unless the gates' weighted static current at LEAK_POINT is a number within the limit."""
+    if LEAK_POINT not in leakage:
+        raise CheckFailed(f"no leakage figure at {_where(LEAK_POINT)}")
+    phase1, phase2, weighted = (value * 1e6 for value in leakage[LEAK_POINT])
+    if not math.isfinite(weighted):
+        raise CheckFailed(f"gate leakage at {_where(LEAK_POINT)} is {weighted}")
+    if weighted > limit_ua:
+        raise CheckFailed(f"gate leakage at {_where(LEAK_POINT)}: {weighted:.2f} uA weighted ({phase1:.2f} uA "
+                          f"with phi2d low, {phase2:.2f} uA with it high), over {limit_ua:g} uA")
+
+
 def check_layout(roles):
     """Fail unless every role can be drawn: wf from 0.42 to 5 um on the 0.01 um grid, one finger
     in the single-finger gates, and a common l and wf with even nf on the shared diffusion."""
     expected = set(SWITCHES) | {f"{gate}_{side}" for gate in GATES for side in "np"}
+    expected |= {f"{gate}_hold" for gate in NANDS}
     missing = sorted(expected - set(roles))
     if missing:
         raise CheckFailed(f"no size for {', '.join(missing)}")
@@ -352,6 +384,40 @@ def leak_limits(vref):
 
 def toggle_current(capacitance, fs, vdd=VDD):
     return capacitance * vdd * fs
+
+
+# static current of a gate
+
+def conducts(device, levels):
+    level = levels.get(device.gate)
+    if level not in (0, 1):
+        raise SizerError(f"{device.name}: no logic level on its gate {device.gate}")
+    return level == (0 if device.kind.startswith("pfet") else 1)
+
+
+def static_state(cell, levels, output="y"):
+    """(output level, devices that leak) of a gate at the given input levels.
+
+    A device leaks when it is off and has a terminal joined to the output, which then sits at
+    the other rail. Of a stack that is off throughout only the device on the output counts,
+    which bounds the stack's current from above."""
+    levels = dict(levels, vdd=1, vss=0)
+    group = {}
+
+    def root(net):
+        while group.setdefault(net, net) != net:
+            net = group[net]
+        return net
+
+    for device in cell.devices:
+        if conducts(device, levels):
+            group[root(device.drain)] = root(device.source)
+    up, down = root(output) == root("vdd"), root(output) == root("vss")
+    if up == down:
+        raise SizerError(f"{cell.name} at {levels}: its output is {'shorted' if up else 'floating'}")
+    leaking = [d for d in cell.devices if not conducts(d, levels) and d.kind.startswith("pfet") != up
+               and root(output) in (root(d.drain), root(d.source))]
+    return int(up), leaking
 
 
 # leak cases
@@ -493,27 +559,10 @@ class Sizer:
         return float(np.max(curve) if on else curve[0]) * 1e-15
 
     def gate_cap(self, kind, point, length):
-        """Gate capacitance per um (F/um) averaged over a 0 to 1.2 V swing.
-
-        For L under the table's least length we extend the line through the two shortest
-        lengths, along which the gate capacitance is close to linear."""
-        data = self.table.data.get(kind)
-        if data is None:
-            raise TableRangeError(f"device {kind!r} is not in the tables")
-        lengths = [float(x) for x in data["lengths"]]
-
-        def mean(at):
-            data_, c, t, k = self._index(kind, point, at)
-            vgs = data_["vgs"]
-            return float(np.trapezoid(data_["cgg"][c, t, k, 0, 0], vgs) / (vgs[-1] - vgs[0]))
-
-        if length >= lengths[0] - 1e-9:
-            return mean(length) * 1e-15
-        first, second = mean(lengths[0]), mean(lengths[1])
-        value = first + (second - first) * (length - lengths[0]) / (lengths[1] - lengths[0])
-        if value <= 0:
-            raise TableError(f"{kind} at {point}: gate capacitance at L = {length} um extends to {value:g}")
-        return value * 1e-15
+        """Gate capacitance per um (F/um) averaged over a 0 to 1.2 V swing."""
+        data, c, t, k = self._index(kind, point, length)
+        vgs = data["vgs"]
+        return float(np.trapezoid(data["cgg"][c, t, k, 0, 0], vgs) / (vgs[-1] - vgs[0])) * 1e-15
 
     def switch_gate(self, role, point, node):
         """Gate capacitance per um (F/um) of a switch whose gate swings 0 to 1.2 V with its source
@@ -534,28 +583,24 @@ class Sizer:
         return charge / VDD * 1e-15
 
     def drive(self, kind, point):
-        """Saturated current per um (A/um) at |VGS| = |VDS| = 1.2 V at the gates' L.
-
-        Under the table's least L, the 0.35 um current is scaled by the lesser of the length
-        ratio and the power law of L that the 0.35 and 0.5 um slices give, so short-channel
-        saturation is not read as gain."""
-        length = GATE_L[kind]
-        data, c, t, k = self._index(kind, point, 0.35)
-        _, _, _, k2 = self._index(kind, point, 0.5)
+        """Saturated current per um (A/um) at |VGS| = |VDS| = 1.2 V at the gates' L."""
+        data, c, t, k = self._index(kind, point, GATE_L[kind])
         if abs(data["vds"][-1] - VDD) > 1e-6 or abs(data["vgs"][-1] - VDD) > 1e-6:
             raise TableRangeError(f"{kind}: the table does not reach |VGS| = |VDS| = {VDD} V")
-        short, long = float(data["id"][c, t, k, 0, -1, -1]), float(data["id"][c, t, k2, 0, -1, -1])
-        if not (short > 0 and long > 0):
+        current = float(data["id"][c, t, k, 0, -1, -1])
+        if not current > 0:
             raise TableError(f"{kind} at {point}: no saturated current")
-        if length >= 0.35 - 1e-9:
-            return float(data["id"][self._index(kind, point, length)[1:]][0, -1, -1])
-        power = math.log(short / long) / math.log(0.5 / 0.35)
-        ratio = 0.35 / length
-        return short * min(ratio, ratio ** power)
+        return current
 
-    def mobility_ratio(self):
-        """NMOS over PMOS saturated current at the gates' lengths, tt 27 C."""
-        return round(self.drive(NFET, ("tt", 27)) / self.drive(PFET, ("tt", 27)), 2)
+    def off_current(self, kind, point):
+        """Off current per um (A/um) at |VDS| = 1.2 V and VGS = 0 at the gates' L."""
+        data, c, t, k = self._index(kind, point, GATE_L[kind])
+        if abs(data["vds"][-1] - VDD) > 1e-6 or abs(data["vgs"][0]) > 1e-6:
+            raise TableRangeError(f"{kind}: the table does not hold VGS = 0 at |VDS| = {VDD} V")
+        current = float(data["id"][c, t, k, 0, -1, 0])
+        if not (math.isfinite(current) and current > 0):
+            raise TableError(f"{kind} at {point}: off current {current}")
+        return current
 
     # node capacitances
 
@@ -793,105 +838,131 @@ class Sizer:
 
     # gates
 
+    def input_cap(self, gate, pin, sizes, point):
+        """Gate capacitance (F) on one input of a gate. A NAND's bit input (a) drives its
+        NMOS and the hold PMOS, its phi2d input (b) the NMOS and the PMOS that is sized."""
+        gate_n, gate_p = (self.gate_cap(kind, point, GATE_L[kind]) for kind in (LOGIC_N, LOGIC_P))
+        n, p = sizes[gate]
+        if gate in NANDS and pin == "a":
+            p = HOLD_WIDTH
+        return n * gate_n + p * gate_p
+
     def gate_loads(self, widths, sizes, point):
-        """External load (F) of each gate's output at one point."""
-        n15, p15 = self.gate_cap(NFET, point, GATE_L[NFET]), self.gate_cap(PFET, point, GATE_L[PFET])
-
-        def input_cap(gate):
-            n, p = sizes[gate]
-            return n * n15 + p * p15
-
+        """External load (F) of each gate's output at one point, for the gates sized so far."""
         loads = {"nand2": widths["refp"] * self.switch_gate("refp", point, VDD - self.refp) + WIRE,
-                 "nor2": widths["refn"] * self.switch_gate("refn", point, self.refn) + WIRE}
-        if "nand2" in sizes and "nor2" in sizes:
-            loads["inverter"] = input_cap("nand2") + input_cap("nor2") + WIRE
-            loads["clock"] = 2 * integrator.BITS * (input_cap("nor2") + WIRE)
+                 "refn_driver": widths["refn"] * self.switch_gate("refn", point, self.refn) + WIRE}
+        if "refn_driver" in sizes:
+            loads["refn_nand"] = self.input_cap("refn_driver", "a", sizes, point) + WIRE
+        if "refn_nand" in sizes:
+            # db[k] is the bit of one side's NAND2 and the inverse bit of the other side's
+            loads["inverter"] = (self.input_cap("nand2", "a", sizes, point)
+                                 + self.input_cap("refn_nand", "a", sizes, point) + 2 * WIRE)
         return loads
 
     def output_drains(self, gate, n, p, point):
-        """Drain capacitance (F) on a gate's output: two PMOS and one NMOS on a NAND's, one
-        PMOS and two NMOS on a NOR's. We take the 0.35 um junction and overlap at VGS = 0,
-        since the channel of a 0.15 um device is too short to add much."""
-        cn = self.junction(NFET, point, LVT_L, on=False)
-        cp = self.junction(PFET, point, LVT_L, on=False)
-        count_n, count_p = {"nand2": (1, 2), "nor2": (2, 1)}.get(gate, (1, 1))
-        return count_n * n * cn + count_p * p * cp
+        """Drain capacitance (F) on a gate's output, each device's junction and overlap at
+        VGS = 0. A NAND's output holds its upper NMOS and both PMOS."""
+        cn = self.junction(LOGIC_N, point, GATE_L[LOGIC_N], on=False)
+        cp = self.junction(LOGIC_P, point, GATE_L[LOGIC_P], on=False)
+        if gate in NANDS:
+            p += HOLD_WIDTH
+        return n * cn + p * cp
 
     def edges(self, gate, n, p, load, point):
         """(fall, rise) in s: 10 to 90 % of the rail at the saturated current."""
         shape_n, shape_p = GATE_SHAPE[gate]
-        pull_down = self.drive(NFET, point) * n / shape_n
-        pull_up = self.drive(PFET, point) * p / shape_p
+        pull_down = self.drive(LOGIC_N, point) * n / shape_n
+        pull_up = self.drive(LOGIC_P, point) * p / shape_p
         total = load + self.output_drains(gate, n, p, point)
         return (EDGE_SWING * total * VDD / pull_down, EDGE_SWING * total * VDD / pull_up)
 
-    def worst_edges(self, gate, n, p, widths, sizes):
-        """(fall, rise) in s, the worst of the nine points."""
-        figures = [self.edges(gate, n, p, self.gate_loads(widths, sizes, point)[gate], point)
-                   for point in POINTS]
-        return max(f for f, _ in figures), max(r for _, r in figures)
+    def gate_edges(self, gate, n, p, widths, sizes):
+        """{point: (fall, rise)} in s at the nine points."""
+        return {point: self.edges(gate, n, p, self.gate_loads(widths, sizes, point)[gate], point)
+                for point in POINTS}
 
-    def size_gate(self, gate, widths, sizes, ratio):
-        """(NMOS width, PMOS width) of one gate for its edge, with a single-finger gate's devices
-        held at one finger."""
-        shape_n, shape_p = GATE_SHAPE[gate]
+    def size_gate(self, gate, widths, sizes):
+        """(NMOS width, PMOS width) of one gate, each device sized for its own edge at the point
+        where that edge is slowest. A device of a single-finger gate stops at one finger, and
+        its edge is then a miss."""
         limit = EDGES[gate]
-
-        def grid(width):
-            return round(math.prod(fingers(width)), 2)
-
-        x = WF_MIN / min(shape_n, shape_p * ratio)
-        for _ in range(50):
-            fall, rise = self.worst_edges(gate, shape_n * x, shape_p * ratio * x, widths, sizes)
-            need = max(x, x * max(fall, rise) / limit)
-            if need <= x * (1 + 1e-6):
+        most = WF_MAX if gate in SINGLE_FINGER else math.inf
+        n = p = WF_MIN
+        for _ in range(200):
+            (_, fall), (_, rise) = worst_edges(self.gate_edges(gate, n, p, widths, sizes))
+            new_n = min(most, max(WF_MIN, n * fall / limit))
+            new_p = min(most, max(WF_MIN, p * rise / limit))
+            if abs(new_n - n) <= 1e-7 * n and abs(new_p - p) <= 1e-7 * p:
                 break
-            x = need
+            n, p = new_n, new_p
         else:
             raise CheckFailed(f"{gate}: its own drains keep its edge over {limit * 1e12:g} ps")
-        n, p = shape_n * x, shape_p * ratio * x
-        if gate not in SINGLE_FINGER or max(n, p) <= WF_MAX:
-            # Both are scaled up in small steps until the edges on the grid meet the limit,
-            # because rounding one device up adds drain that slows the other's edge.
-            for _ in range(100):
-                n, p = grid(shape_n * x), grid(shape_p * ratio * x)
-                if max(self.worst_edges(gate, n, p, widths, sizes)) <= limit * (1 + 1e-6):
-                    break
-                x *= 1 + 1e-3
-            if gate not in SINGLE_FINGER or max(n, p) <= WF_MAX:
-                return n, p
-            n, p = shape_n * x, shape_p * ratio * x
 
-        # A device past one finger is held at WF_MAX and its edge reported as a miss. The other
-        # device is then sized again for its own edge alone, since it no longer has to match.
-        n, p = min(n, WF_MAX), min(p, WF_MAX)
-        for _ in range(50):
-            fall, rise = self.worst_edges(gate, n, p, widths, sizes)
-            new_n = n if n >= WF_MAX else min(WF_MAX, max(WF_MIN, n * fall / limit))
-            new_p = p if p >= WF_MAX else min(WF_MAX, max(WF_MIN, p * rise / limit))
-            if abs(new_n - n) <= 1e-6 * n and abs(new_p - p) <= 1e-6 * p:
-                return grid(new_n), grid(new_p)
-            n, p = new_n, new_p
-        raise CheckFailed(f"{gate}: the device left free does not settle beside the one held at one finger")
+        # Rounding one device up to the grid adds drain that slows the other's edge, so both
+        # are stepped up until the edges on the grid meet the limit.
+        for _ in range(200):
+            n_grid, p_grid = (round(math.prod(fingers(w)), 2) for w in (n, p))
+            (_, fall), (_, rise) = worst_edges(self.gate_edges(gate, n_grid, p_grid, widths, sizes))
+            late_n = fall > limit * (1 + 1e-6) and n < most
+            late_p = rise > limit * (1 + 1e-6) and p < most
+            if not (late_n or late_p):
+                return n_grid, p_grid
+            n = min(most, n * (1 + 1e-3)) if late_n else n
+            p = min(most, p * (1 + 1e-3)) if late_p else p
+        raise CheckFailed(f"{gate}: the widths on the grid do not meet {limit * 1e12:g} ps")
 
     def size_gates(self, widths):
-        """{gate: (NMOS width, PMOS width)} and {gate: (worst fall, worst rise, point)}."""
-        ratio = self.mobility_ratio()
+        """{gate: (NMOS width, PMOS width)} and {gate: ((point, worst fall), (point, worst rise))}.
+        Each gate is sized before the one that drives it."""
         sizes = {}
-        for group in (("nand2", "nor2"), ("inverter", "clock")):
-            for gate in group:
-                sizes[gate] = self.size_gate(gate, widths, sizes, ratio)
-        timing = {}
         for gate in GATES:
-            n, p = sizes[gate]
-            per_point = {}
-            for point in POINTS:
-                load = self.gate_loads(widths, sizes, point)[gate]
-                per_point[point] = self.edges(gate, n, p, load, point)
-            fall = worst({q: e[0] for q, e in per_point.items()})
-            rise = worst({q: e[1] for q, e in per_point.items()})
-            timing[gate] = (fall, rise)
-        return sizes, timing, ratio
+            sizes[gate] = self.size_gate(gate, widths, sizes)
+        timing = {gate: worst_edges(self.gate_edges(gate, *sizes[gate], widths, sizes)) for gate in GATES}
+        return sizes, timing
+
+    # static current of the gates
+
+    def gate_leakage(self, roles, point):
+        """{1: A, 2: A} drawn by the gates with phi2d low (1) and high (2) at one point.
+
+        Every bit is high on one side and low on the other, and half the bit inverters' outputs
+        are low. roles gives (kind, l, wf, nf) of every gate role."""
+        cells = {cell.name: cell for cell in integrator.cells(1, 1, 1)}
+        off = {kind: self.off_current(kind, point) for kind in (LOGIC_N, LOGIC_P)}
+
+        def current(instances, nets):
+            # in order, so that a gate driven by another finds its level
+            nets, total = dict(nets), 0.0
+            for instance in instances:
+                cell = cells.get(instance.cell)
+                if cell is None or cell.name == "dac_unit":
+                    continue
+                levels = {pin: nets[net] for pin, net in instance.pins.items()
+                          if pin in cell.ports and pin not in ("y", "vdd", "vss")}
+                level, leaking = static_state(cell, levels)
+                nets[instance.pins["y"]] = level
+                total += sum(off[d.kind] * roles[d.role][2] * roles[d.role][3] for d in leaking)
+            return total
+
+        top = cells["integrator"].instances
+        bits = {net for instance in top for net in instance.pins.values() if net.startswith("d[")}
+        totals = {}
+        for phase, phi2d in ((1, 0), (2, 1)):
+            nets = {"phi2d": phi2d}
+            total = sum(integrator.BITS * current(cells["dac_unit"].instances, dict(nets, bit=bit, bitb=1 - bit))
+                        for bit in (0, 1))
+            total += sum(current(top, dict(nets, **dict.fromkeys(bits, bit))) for bit in (0, 1)) / 2
+            totals[phase] = total
+        return totals
+
+    def leakage(self, roles):
+        """{point: (phase 1 A, phase 2 A, weighted A)} with phase 2 weighted by the time phi2d is high."""
+        share = self.inputs.phase2d / self.inputs.period
+        out = {}
+        for point in POINTS:
+            phases = self.gate_leakage(roles, point)
+            out[point] = (phases[1], phases[2], (1 - share) * phases[1] + share * phases[2])
+        return out
 
     # toggled capacitance
 
@@ -899,15 +970,13 @@ class Sizer:
         """({net group: F from vdd}, {port: F}) charged in one period at one point."""
         bits = integrator.BITS
         units = 2 * bits
-        n15, p15 = self.gate_cap(NFET, point, GATE_L[NFET]), self.gate_cap(PFET, point, GATE_L[PFET])
         i = self.inputs
 
         def gates(role, node):
             return widths[role] * self.switch_gate(role, point, node)
 
-        def input_cap(gate):
-            n, p = sizes[gate]
-            return n * n15 + p * p15
+        def pins(*items):
+            return sum(self.input_cap(gate, pin, sizes, point) for gate, pin in items)
 
         loads = self.gate_loads(widths, sizes, point)
 
@@ -915,12 +984,15 @@ class Sizer:
             n, p = sizes[gate]
             return loads[gate] + self.output_drains(gate, n, p, point)
 
-        # every bit high on one side is low on the other, so each period exactly 31 NANDs
-        # and 31 NORs pull their switch gate on
-        nand_mid = 2 * sizes["nand2"][0] * self.junction(NFET, point, LVT_L, on=False)
-        supply = {"refp gates (31 NAND2)": bits * (output("nand2") + nand_mid),
-                  "refn gates (31 NOR2)": bits * output("nor2"),
-                  "phi2db (clock inverter)": output("clock"),
+        def middle(gate):
+            return 2 * sizes[gate][0] * self.junction(LOGIC_N, point, GATE_L[LOGIC_N], on=False)
+
+        # Every bit high on one side is low on the other, so each period exactly 31 NAND2s
+        # pull a refp gate on and 31 drivers a refn gate. The NAND2s rise with their middle
+        # node as phi2d falls, the drivers as it rises.
+        supply = {"refp gates (31 NAND2)": bits * (output("nand2") + middle("nand2")),
+                  "refn gates (31 drivers)": bits * output("refn_driver"),
+                  "gnb (31 refn NAND2)": bits * (output("refn_nand") + middle("refn_nand")),
                   "db (31 bit inverters)": BIT_RISES * bits * output("inverter")}
         # the least node level of each switch gives it the widest VGS swing
         low_out, low_bias = OUTPUT_RANGE[0], i.cm_bias[0]
@@ -929,9 +1001,9 @@ class Sizer:
                  "phi2": 2 * (gates("vg", i.vcmi) + gates("cmfb_out", low_out) + gates("cmfb_cmc", low_bias)
                               + 3 * WIRE),
                  "phi1d": units * (gates("input", INPUT_RANGE[0]) + WIRE),
-                 "phi2d": units * (input_cap("nand2") + WIRE) + input_cap("clock"),
-                 "d[30:0]": BIT_RISES * bits * (input_cap("nand2") + input_cap("nor2")
-                                                + input_cap("inverter") + WIRE)}
+                 "phi2d": units * (pins(("nand2", "b"), ("refn_nand", "b")) + WIRE),
+                 "d[30:0]": BIT_RISES * bits * (pins(("nand2", "a"), ("refn_nand", "a"), ("inverter", "a"))
+                                                + 2 * WIRE)}
         return supply, ports
 
     def supply(self, widths, sizes):
@@ -941,6 +1013,7 @@ class Sizer:
         port_point, port_total = worst({p: sum(q.values()) for p, (_, q) in totals.items()})
         return {"point": point, "vdd": supply, "vdd_total": vdd,
                 "vdd_ua": toggle_current(vdd, self.inputs.fs) * 1e6,
+                "points": {p: toggle_current(sum(s.values()), self.inputs.fs) * 1e6 for p, (s, _) in totals.items()},
                 "port_point": port_point, "ports": totals[port_point][1], "port_total": port_total,
                 "port_ua": toggle_current(port_total, self.inputs.fs) * 1e6}
 
@@ -957,12 +1030,14 @@ class Sizer:
             if tau > limit * (1 + 1e-9):
                 raise CheckFailed(f"{row}: {tau * 1e9:.3f} ns at {point[0]} {point[1]} C, "
                                   f"over {limit * 1e9:.3f} ns")
-        sizes, timing, ratio = self.size_gates(widths)
+        sizes, timing = self.size_gates(widths)
         supply = self.supply(widths, sizes)
-        result = Design(i, counts, share, widths, leaks, constants, sizes, timing, ratio, supply,
+        result = Design(i, counts, share, widths, leaks, constants, sizes, timing, supply,
                         self.unit, (self.refn, self.refp))
         check_layout(result.roles())
         result.misses = edge_misses(sizes, timing)
+        result.leakage = self.leakage(result.roles())
+        check_leakage(result.leakage)
         return result
 
 
@@ -976,12 +1051,12 @@ class Design:
     constants: dict
     gates: dict
     timing: dict
-    ratio: float
     supply: dict
     unit: dict
     refs: tuple
     switch_rows: dict = None
     misses: list = None
+    leakage: dict = None
 
     def roles(self):
         """{role: (kind, l, wf, nf)} of every device of ours."""
@@ -993,8 +1068,10 @@ class Design:
         for role, nf in zip(SHARED_DIFFUSION, counts):
             out[role] = (SWITCHES[role], Sizer.length(role), wf, nf)
         for gate, (n, p) in self.gates.items():
-            out[f"{gate}_n"] = (NFET, GATE_L[NFET], *fingers(n))
-            out[f"{gate}_p"] = (PFET, GATE_L[PFET], *fingers(p))
+            out[f"{gate}_n"] = (LOGIC_N, GATE_L[LOGIC_N], *fingers(n))
+            out[f"{gate}_p"] = (LOGIC_P, GATE_L[LOGIC_P], *fingers(p))
+            if gate in NANDS:
+                out[f"{gate}_hold"] = (LOGIC_P, GATE_L[LOGIC_P], *fingers(HOLD_WIDTH))
         return out
 
 
@@ -1060,6 +1137,21 @@ def render_sizing(design):
     for port, cap in s["ports"].items():
         name = port.replace("[30:0]", "")
         lines.append(f"{name}_ff = {cap * 1e15:.1f}")
+    lines += ["", "# toggled current from vdd at each point, uA", "[supply.points]"]
+    lines += [f'"{corner} {temp}" = {current:.1f}' for (corner, temp), current in s["points"].items()]
+
+    phase1, phase2, weighted = (value * 1e6 for value in design.leakage[LEAK_POINT])
+    share = i.phase2d / i.period
+    lines += ["", "# static current of the gates from the tables, every off device with its drain at the far",
+              "# rail at |VDS| = 1.2 V and VGS = 0: phase 1 with phi2d low, phase 2 with phi2d high",
+              f"# ({i.phase2d * 1e9:g} of the {i.period * 1e9:g} ns period), weighted by their time",
+              "[leakage]",
+              f'point = "{_where(LEAK_POINT)}"',
+              f"phase1_ua = {phase1:.3f}",
+              f"phase2_ua = {phase2:.3f}",
+              f"weighted_ua = {weighted:.3f}",
+              f"phase2_share = {share:.4f}",
+              f"limit_ua = {LEAK_LIMIT_UA:g}"]
     return "\n".join(lines) + "\n"
 
 
@@ -1100,17 +1192,18 @@ def render_report(design):
                      f"{x.current * 1e9:9.3f} {x.error * 1e3:8.4f} {x.limit * 1e3:6.2f} {margin:8.2f}x "
                      f"{x.ends[0] * 1e3:8.4f} {x.ends[1] * 1e3:8.4f}")
 
-    lines += ["", f"Gates with NMOS at L = {GATE_L[NFET]} um and PMOS at {GATE_L[PFET]} um, PMOS over NMOS "
-              f"by the drive ratio {design.ratio:.2f} (tt 27 C), edges 10 to 90 %",
-              f"{'gate':<9} {'n um':>7} {'p um':>7} {'limit ps':>8} {'fall ps':>8} {'point':>10} {'rise ps':>8} "
+    lines += ["", f"Gates in {LOGIC_N} and {LOGIC_P} at L = {GATE_L[LOGIC_N]} um, each device sized for its own "
+              f"edge (10 to 90 %) at the point where it is slowest",
+              f"{'gate':<12} {'n um':>7} {'p um':>7} {'limit ps':>8} {'fall ps':>8} {'point':>10} {'rise ps':>8} "
               f"{'point':>10}"]
     for gate in GATES:
         n, p = design.gates[gate]
         (fp, fall), (rp, rise) = design.timing[gate]
-        lines.append(f"{gate:<9} {n:7.2f} {p:7.2f} {EDGES[gate] * 1e12:8.0f} {fall * 1e12:8.1f} {_where(fp):>10} "
+        lines.append(f"{gate:<12} {n:7.2f} {p:7.2f} {EDGES[gate] * 1e12:8.0f} {fall * 1e12:8.1f} {_where(fp):>10} "
                      f"{rise * 1e12:8.1f} {_where(rp):>10}")
-    lines.append(f"nand2, nor2 and the bit inverter are drawn with one finger a device, so no more than "
-                 f"{WF_MAX:g} um each")
+    lines.append(f"{', '.join(SINGLE_FINGER)} are drawn with one finger a device, so no more than "
+                 f"{WF_MAX:g} um each. The PMOS on each NAND2's bit input only holds the output high "
+                 f"and is {HOLD_WIDTH:g} um.")
     for miss in design.misses or ():
         lines.append(f"  miss: {miss}")
 
@@ -1127,6 +1220,19 @@ def render_report(design):
     for name, cap in s["ports"].items():
         lines.append(f"  {name:<26} {cap * 1e15:8.1f} fF {toggle_current(cap, i.fs) * 1e6:7.2f} uA")
     lines.append(f"  {'total':<26} {s['port_total'] * 1e15:8.1f} fF {s['port_ua']:7.2f} uA")
+
+    share = i.phase2d / i.period
+    lines += ["", "Toggled current from vdd and static current of the gates at each point, uA",
+              f"(static: off devices with the far rail on their drain, |VDS| = {VDD} V and VGS = 0; phase 1 with "
+              f"phi2d low, phase 2 with phi2d high for {i.phase2d * 1e9:g} of the {i.period * 1e9:g} ns, "
+              f"weighted {1 - share:.4f} and {share:.4f})",
+              f"{'point':>10} {'toggled':>8} {'phase 1':>8} {'phase 2':>8} {'weighted':>9}"]
+    for point in POINTS:
+        phase1, phase2, weighted = (value * 1e6 for value in design.leakage[point])
+        lines.append(f"{_where(point):>10} {s['points'][point]:8.1f} {phase1:8.3f} {phase2:8.3f} {weighted:9.3f}")
+    weighted = design.leakage[LEAK_POINT][2] * 1e6
+    lines.append(f"static current at {_where(LEAK_POINT)}: {weighted:.3f} uA weighted, within the "
+                 f"{LEAK_LIMIT_UA:g} uA limit")
     return "\n".join(lines) + "\n"
 
 
@@ -1159,9 +1265,9 @@ def switch_rows(sizer, design):
 
 def summary(design):
     s = design.supply
-    lines = [f"{'role':<10} {'W um':>7} {'wf x nf':>10}"]
+    lines = [f"{'role':<15} {'W um':>7} {'wf x nf':>10}"]
     for role, (kind, l, wf, nf) in design.roles().items():
-        lines.append(f"{role:<10} {wf * nf:7.2f} {f'{wf:.2f} x {nf}':>10}  {kind} L {l:.2f}")
+        lines.append(f"{role:<15} {wf * nf:7.2f} {f'{wf:.2f} x {nf}':>10}  {kind} L {l:.2f}")
     worst_leak = min(design.leaks, key=lambda x: x.limit / x.error if x.error > 0 else math.inf)
     lines.append(f"Ci = {design.array['ci_units']} units, Cs/Ci = {design.array['ratio']:.4f}; "
                  f"cmc sets {100 * design.share:.1f} % of the sink current")
@@ -1172,6 +1278,9 @@ def summary(design):
     lines.append(f"toggled from vdd: {s['vdd_total'] * 1e15:.0f} fF, {s['vdd_ua']:.1f} uA at "
                  f"{design.inputs.fs / 1e6:g} MHz (budgeted {PLAN_SUPPLY_UA[0]:g} to {PLAN_SUPPLY_UA[1]:g} uA); "
                  f"from the ports: {s['port_total'] * 1e15:.0f} fF, {s['port_ua']:.1f} uA")
+    phase1, phase2, weighted = (value * 1e6 for value in design.leakage[LEAK_POINT])
+    lines.append(f"gate leakage at {_where(LEAK_POINT)}: {phase1:.2f} uA with phi2d low, {phase2:.2f} uA with "
+                 f"it high, {weighted:.2f} uA weighted (limit {LEAK_LIMIT_UA:g} uA)")
     return "\n".join(lines) + "\n"
 
 

@@ -9,6 +9,8 @@ from lubeloop.sizing_file import SizingError, on_grid, role_tables
 KIND_LIMITS = {            # least L and least finger width in um
     integrator.NFET: (0.15, 0.42),
     integrator.PFET: (0.35, 0.42),      # the kit's pfet_01v8_lvt has no model under 0.35 um
+    integrator.LOGIC_N: (0.15, 0.42),
+    integrator.LOGIC_P: (0.15, 0.42),
     integrator.NATIVE: (0.5, 0.42),
 }
 ARRAY_KEYS = ("cs_units", "ci_units", "cc_units", "csc_units")

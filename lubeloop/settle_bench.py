@@ -8,7 +8,8 @@ from pathlib import Path
 
 import numpy as np
 
-from lubeloop import first_transient
+from lubeloop import balance, first_transient
+from lubeloop.balance import BalanceError
 from lubeloop.first_transient import FirstTransientError
 from lubeloop.settle import SETTLE_LIMIT_PCT, SettleError, step_error_max_pct, step_error_pct
 
@@ -165,17 +166,41 @@ def direction(record, read=FALL2, stop=STOP):
             "step_v": step, "drift_pct": drift}
 
 
-def figures(records, read=FALL2, rise=RISE2, stop=STOP):
-    """{name: value} that the post script prints: the worse of the two directions, then each."""
+def cm_offset(record, start, read=FALL2):
+    """Output common mode at the read less the balance it started from, V."""
+    time = record["time"]
+    common = (record["v(outp)"] + record["v(outn)"]) / 2
+    return float(np.interp(read, time, common)) - start["out_balance"]
+
+
+def figures(records, start, read=FALL2, rise=RISE2, stop=STOP):
+    """{name: value} that the post script prints: the worse of the two directions, then each.
+    cm_offset_mv is the larger distance of the output common mode at the read from the balance
+    (start, a balance record), which the settling_cm_offset row holds to 20 mV."""
     check_times(read, rise, stop)
     each = {name: direction(records[name], read, stop) for name in RECORDS}
+    offsets = {name: cm_offset(records[name], start, read) for name in RECORDS}
     values = {"error_pct": max(each[name]["error_pct"] for name in RECORDS),
-              "envelope_pct": max(each[name]["envelope_pct"] for name in RECORDS)}
+              "envelope_pct": max(each[name]["envelope_pct"] for name in RECORDS),
+              "cm_offset_mv": max(abs(offset) for offset in offsets.values()) * 1e3,
+              "balance_v": start["out_balance"], "cmc_balance_v": start["cmc_balance"]}
     for name in RECORDS:
         for key in ("error", "envelope", "drift"):
             values[f"{key}_{name}_pct"] = each[name][f"{key}_pct"]
         values[f"step_{name}_v"] = each[name]["step_v"]
+        values[f"cm_offset_{name}_mv"] = offsets[name] * 1e3
     return values
+
+
+def held_misses(values, limit=balance.HELD_LIMIT):
+    """Reasons why the held read lies too far from the balance, one a direction."""
+    misses = []
+    for name in RECORDS:
+        offset = values[f"cm_offset_{name}_mv"] * 1e-3
+        if not abs(offset) <= limit:
+            misses.append(f"{name}: the output common mode at the read is {offset * 1e3:+.1f} mV "
+                          f"from the balance (at most {limit * 1e3:g} mV)")
+    return misses
 
 
 def post(argv=None):
@@ -189,10 +214,13 @@ def post(argv=None):
             raise SettleError(f"no {RUN_DECK} to take the read time from")
         read, rise, stop = deck_times(deck.read_text())
         records = {name: read_record(folder / file) for name, file in RECORDS.items()}
-        values = figures(records, read, rise, stop)
-    except SettleError as failure:
+        start = balance.read(folder / balance.RECORD)
+        values = figures(records, start, read, rise, stop)
+    except (SettleError, BalanceError) as failure:
         print(f"settle: FAIL: {failure}", file=sys.stderr)
         return 1
     for name, value in values.items():
         print(f"{name} = {value:.6g}")
+    for miss in held_misses(values):
+        print(f"settle: {miss}", file=sys.stderr)
     return 0

@@ -8,7 +8,8 @@ from pathlib import Path
 
 import numpy as np
 
-from lubeloop import first_transient, integrator
+from lubeloop import balance, first_transient, integrator
+from lubeloop.balance import BalanceError
 
 ROOT = Path(__file__).resolve().parent.parent
 DECK = ROOT / "benches" / "supply.sp"
@@ -48,6 +49,9 @@ SUPPLY_NET = "supply"
 # capacitor, which ngspice integrates with the circuit's own method, so a timestep ceiling far
 # longer than a clock edge still gives each edge its whole charge.
 METER_C = 1e-11
+# The balance's operating point ignores .ic, so each meter needs a DC path. Over the 94 ns run
+# 1 GOhm against 10 pF leaks under 1e-5 of the charge.
+METER_R = 1e9
 
 
 def bit_net(k):
@@ -114,7 +118,8 @@ def deck_lines(codes, inputs, bits):
     lines.append("xdut " + " ".join(nets[port] for port in integrator.PORTS) + " integrator")
     for net in metered_nets():
         lines += [f"f{meter_node(net)} 0 {meter_node(net)} v{net} 1",
-                  f"c{meter_node(net)} {meter_node(net)} 0 {METER_C:g}"]
+                  f"c{meter_node(net)} {meter_node(net)} 0 {METER_C:g}",
+                  f"r{meter_node(net)} {meter_node(net)} 0 {METER_R:g}"]
     # a meter has no DC path, so the operating point holds it at zero
     lines.append(".ic " + " ".join(f"v({meter_node(net)})=0" for net in metered_nets()))
     return lines
@@ -122,6 +127,9 @@ def deck_lines(codes, inputs, bits):
 
 def metered_nets():
     return [SUPPLY_NET, *CLOCKS, *(bit_net(k) for k in range(integrator.BITS))]
+
+
+OUTPUTS = ("v(outp)", "v(outn)")
 
 
 def record_columns():
@@ -192,6 +200,18 @@ def figures(record, bits, period=PERIOD, skip=SKIP):
     return {"idd_ua": 1e6 * idd, "input_ua": 1e6 * charge / ((periods - skip) * period)}
 
 
+def cm_drift(record, start, periods, period=PERIOD, skip=SKIP):
+    """The balance the run started from, the output common mode where phi2 falls in the last
+    period less that balance, and how far that read moves over the counted periods, mV. They are
+    printed only, because a clocked run has no held read."""
+    time = record["time"]
+    common = (record["v(outp)"] + record["v(outn)"]) / 2
+    reads = [float(np.interp(k * period + first_transient.FALL2, time, common)) for k in range(skip - 1, periods)]
+    return {"balance_v": start["out_balance"],
+            "cm_end_offset_mv": 1e3 * (reads[-1] - start["out_balance"]),
+            "cm_drift_mv": 1e3 * (reads[-1] - reads[0])}
+
+
 def post(argv=None):
     """Print the figures of supply.txt in $SIGNOFF_DIR (or the folder given); exit 1 with the
     reason when it cannot be read."""
@@ -199,8 +219,10 @@ def post(argv=None):
     folder = Path(argv[0] if argv else os.environ.get("SIGNOFF_DIR", "."))
     try:
         _, _, bits = load_codes()
-        values = figures(read_record(folder / RECORD, record_columns()), bits)
-    except SupplyError as failure:
+        record = read_record(folder / RECORD, record_columns() + list(OUTPUTS))
+        values = figures(record, bits)
+        values.update(cm_drift(record, balance.read(folder / balance.RECORD), len(bits)))
+    except (SupplyError, BalanceError) as failure:
         print(f"supply: FAIL: {failure}", file=sys.stderr)
         return 1
     for name, value in values.items():

@@ -21,11 +21,13 @@ RAILS = ("vdd", "vss")
 PHI2D = "phi2d"
 PORT_BIT = re.compile(r"d\[(\d+)\]")
 MODEL_PREFIX = "sky130_fd_pr__"
-GATE_KINDS = (integrator.NFET, integrator.PFET)
+LOGIC_KINDS = (integrator.LOGIC_N, integrator.LOGIC_P)
+# a gate output also drives the gate of a reference switch
+GATE_KINDS = LOGIC_KINDS + (integrator.NFET, integrator.PFET)
 
 # The hand figure is taken as agreeing with the bench within this share of the hand total.
-# tests/after_signoff/check_supply_hand.py gives the reason for 10 %.
-TOLERANCE = 0.10
+# tests/after_signoff/check_supply_hand.py gives the reason for 8 %.
+TOLERANCE = 0.08
 
 
 class HandError(Exception):
@@ -162,63 +164,65 @@ def bit_of(index, net):
     return k, True
 
 
+def nand_inputs(index, net):
+    """The other input than phi2d of the NAND2 whose output is net, and its middle node."""
+    inputs = gates_around(index, net)
+    if PHI2D not in inputs or len(inputs - {PHI2D}) != 1:
+        raise HandError(f"{net}: the NAND2 inputs are {', '.join(sorted(inputs)) or 'not found'}, "
+                        f"not {PHI2D} and one bit")
+    middle = {other_side(device, net) for device in channel_devices(index, net)
+              if model_kind(device) == integrator.LOGIC_N} - set(RAILS)
+    if len(middle) != 1:
+        raise HandError(f"{net}: {len(middle)} nodes between the NAND2 NMOS, one expected")
+    return (inputs - {PHI2D}).pop(), middle.pop()
+
+
 def find_nets(netlist, bits=integrator.BITS):
-    """{"nand": {net: bit}, "mid": {net: bit}, "nor": {net: bit}, "clock": {net: None},
-    "inverter": {net: k}} of the toggled nets, bit being (k, inverted).
+    """{"nand": {net: bit}, "mid": {net: bit}, "driver": {net: bit}, "refn_nand": {net: bit},
+    "refn_mid": {net: bit}, "inverter": {net: k}} of the toggled nets, bit being (k, inverted).
 
     The gate outputs carry no label in the layout, so we find them by their devices: the NAND2
-    outputs are the gates of the PMOS on refp, the NOR2 outputs the gates of the NMOS on refn,
-    phi2db is the one input that every NOR2 shares, and a unit's bit is the other input of its
-    NAND2, either a port d[k] or the output of the inverter that d[k] drives."""
+    outputs are the gates of the PMOS on refp, and a unit's bit is the other input of its NAND2
+    than phi2d, either a port d[k] or the output of the inverter that d[k] drives. The refn
+    switch gates are the drivers' outputs, and each driver's input is the output of a NAND2 of
+    the unit's inverse bit and phi2d."""
     index = terminals(netlist)
     units = 2 * bits
     nand = switch_gates(index, "refp", integrator.PFET)
-    nor = switch_gates(index, "refn", integrator.NFET)
-    for name, nets in (("refp switch gates (NAND2 outputs)", nand), ("refn switch gates (NOR2 outputs)", nor)):
+    driven = switch_gates(index, "refn", integrator.NFET)
+    for name, nets in (("refp switch gates (NAND2 outputs)", nand), ("refn switch gates (driver outputs)", driven)):
         if len(nets) != units:
             raise HandError(f"{netlist.path}: {len(nets)} {name} found, {units} expected")
 
-    # NAND2: phi2d and the bit on its inputs, and the node between its NMOS
-    nets = {"nand": {}, "mid": {}, "nor": {}, "clock": {}, "inverter": {}}
+    nets = {"nand": {}, "mid": {}, "driver": {}, "refn_nand": {}, "refn_mid": {}, "inverter": {}}
     for net in nand:
-        inputs = gates_around(index, net)
-        if PHI2D not in inputs or len(inputs - {PHI2D}) != 1:
-            raise HandError(f"{net}: the NAND2 inputs are {', '.join(sorted(inputs)) or 'not found'}, "
-                            f"not {PHI2D} and one bit")
-        bit = bit_of(index, (inputs - {PHI2D}).pop())
+        source, middle = nand_inputs(index, net)
+        bit = bit_of(index, source)
         nets["nand"][net] = bit
-        middle = {other_side(device, net) for device in channel_devices(index, net)
-                  if model_kind(device) == integrator.NFET} - set(RAILS)
-        if len(middle) != 1:
-            raise HandError(f"{net}: {len(middle)} nodes between the NAND2 NMOS, one expected")
-        nets["mid"][middle.pop()] = bit
+        nets["mid"][middle] = bit
 
-    # NOR2: the clock inverter's output is the input that every NOR2 shares
-    around = {net: gates_around(index, net) for net in nor}
-    common = set.intersection(*around.values()) - {PHI2D}
-    if len(common) != 1:
-        raise HandError(f"{netlist.path}: the NOR2 outputs share {len(common)} inputs "
-                        f"({', '.join(sorted(common)) or 'none'}), one (phi2db) expected")
-    clock = common.pop()
-    drivers = {model_kind(device) for device in channel_devices(index, clock)
-               if device.nets[1] == PHI2D and other_side(device, clock) in RAILS}
-    if drivers != set(GATE_KINDS):
-        raise HandError(f"{clock}: no inverter from {PHI2D} drives it, so it is not phi2db")
-    nets["clock"][clock] = None
-    for net, inputs in around.items():
-        if len(inputs - {clock}) != 1:
-            raise HandError(f"{net}: the NOR2 inputs are {', '.join(sorted(inputs))}, not {clock} and one bit")
-        nets["nor"][net] = bit_of(index, (inputs - {clock}).pop())
+    # each driver is an inverter from rail to rail, whose input a NAND2 drives
+    for net in driven:
+        inputs = {device.nets[1] for device in channel_devices(index, net)
+                  if other_side(device, net) in RAILS and model_kind(device) in LOGIC_KINDS}
+        if len(inputs) != 1 or inputs & {PHI2D}:
+            raise HandError(f"{net}: driven from {', '.join(sorted(inputs)) or 'nothing'}, not one NAND2 output")
+        inner = inputs.pop()
+        source, middle = nand_inputs(index, inner)
+        bit = bit_of(index, source)
+        nets["driver"][net] = bit
+        nets["refn_nand"][inner] = bit
+        nets["refn_mid"][middle] = bit
 
-    # every bit on one NAND2 and one NOR2 of each side
+    # every bit and its inverse on one NAND2 of each kind
     expected = sorted((k, inverted) for k in range(bits) for inverted in (False, True))
-    for group in ("nand", "nor"):
+    for group, name in (("nand", "refp NAND2"), ("refn_nand", "refn NAND2")):
         if sorted(nets[group].values()) != expected:
-            raise HandError(f"{netlist.path}: the {group.upper()}2 gates do not take d[k] and its inverse "
+            raise HandError(f"{netlist.path}: the {name} gates do not take d[k] and its inverse "
                             f"once each for k = 0 to {bits - 1}")
     for net, (k, inverted) in nets["nand"].items():
         if inverted:
-            nets["inverter"][next(bit for bit in gates_around(index, net) if bit != PHI2D)] = k
+            nets["inverter"][nand_inputs(index, net)[0]] = k
     if len(nets["inverter"]) != bits:
         raise HandError(f"{netlist.path}: {len(nets['inverter'])} bit inverter outputs, {bits} expected")
     return nets
@@ -228,20 +232,16 @@ def find_nets(netlist, bits=integrator.BITS):
 
 def rising_edges(nets, bits, periods):
     """{net: rising edges over the periods}. A NAND2 output and its middle node rise as phi2d
-    falls in a period its bit is high, a NOR2 output as phi2d rises in a period its bit is low,
-    phi2db once a period, and a bit inverter's output when d[k] falls."""
+    falls in a period its input bit is high, a driver's output as phi2d rises in such a period,
+    and a bit inverter's output when d[k] falls."""
     def level(period, bit):
         k, inverted = bit
         return (bits[period][k] == "1") != inverted
 
     counts = {}
-    for group in ("nand", "mid"):
+    for group in ("nand", "mid", "driver", "refn_nand", "refn_mid"):
         for net, bit in nets[group].items():
             counts[net] = sum(level(p, bit) for p in periods)
-    for net, bit in nets["nor"].items():
-        counts[net] = sum(not level(p, bit) for p in periods)
-    for net in nets["clock"]:
-        counts[net] = len(periods)
     for net, k in nets["inverter"].items():
         counts[net] = sum(1 for p in periods if p > 0 and bits[p - 1][k] == "1" and bits[p][k] == "0")
     return counts
@@ -252,15 +252,15 @@ def rising_edges(nets, bits, periods):
 def device_capacitance(sizer, point, index, net):
     """F on net of the gates and junctions of its transistors, as the sizer's toggled() counts
     them: a reference switch's gate over its own swing, another gate averaged over 0 to 1.2 V,
-    and a drain or source off at the 0.35 um junction."""
+    and a drain or source off at the gates' junction."""
     total = 0.0
     for device, where in index.get(net, []):
         kind = model_kind(device)
-        if kind not in GATE_KINDS:
+        if kind not in GATE_KINDS or (where == "channel" and kind not in LOGIC_KINDS):
             raise HandError(f"{net}: {device.name} is a {device.model}, which no gate output drives")
         width = device.width * device.fingers
         if where == "channel":
-            total += width * sizer.junction(kind, point, integrator_sizer.LVT_L, on=False)
+            total += width * sizer.junction(kind, point, integrator_sizer.GATE_L[kind], on=False)
             continue
         _, _, source, _ = device.nets
         sides = {device.nets[0], source}
@@ -275,8 +275,8 @@ def device_capacitance(sizer, point, index, net):
 
 # the figure
 
-PARTS = (("refp gates (NAND2)", ("nand", "mid")), ("refn gates (NOR2)", ("nor",)),
-         ("phi2db (clock inverter)", ("clock",)), ("db (bit inverters)", ("inverter",)))
+PARTS = (("refp gates (NAND2)", ("nand", "mid")), ("refn gates (drivers)", ("driver",)),
+         ("gnb (refn NAND2)", ("refn_nand", "refn_mid")), ("db (bit inverters)", ("inverter",)))
 
 
 def make_sizer(table=None):

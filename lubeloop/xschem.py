@@ -68,9 +68,9 @@ def header(source):
     ]
 
 
-def check_kit_pins():
+def check_kit_pins(kinds=(ota.NFET, ota.PFET)):
     """The pin positions that lubeloop.sheet draws to, read from the kit's symbols."""
-    for kind in (ota.NFET, ota.PFET):
+    for kind in kinds:
         pins = symbol_pins(kit_symbols() / "sky130_fd_pr" / f"{kind}.sym")
         top, bottom = ("S", "D") if kind.startswith("pfet") else ("D", "S")
         wanted = {top: sheet.TOP_PIN, bottom: sheet.BOTTOM_PIN, "G": sheet.GATE_PIN, "B": sheet.BODY_PIN}

@@ -1,6 +1,7 @@
 # The build reads the committed design/ota.toml; these targets rerun the sweep and the sizing on request only.
 
 .PHONY: gmid-table design polarity corners corners-check accept integrator-design integrator-check
+.PHONY: integrator-held integrator-held-check integrator-supply integrator-supply-check
 
 gmid-table:
 	$(PYTHON) -m lubeloop.gmid --workers 2
@@ -34,3 +35,19 @@ integrator-design:
 # reruns the integrator sizer and fails when design/integrator.toml or its report differs
 integrator-check:
 	$(PYTHON) -m lubeloop.integrator_sizer --check
+
+# held-clock operating points of the integrator's netlist, both phases at the nine points (18 ops,
+# about a minute on 2 workers); exit 1 is the leakage at ff 125 C over its limit, 2 an error
+integrator-held: build/netlist/integrator.spice
+	OMP_NUM_THREADS=1 $(PYTHON) -m lubeloop.held --workers $(SIZER_WORKERS); test $$? -le 1
+
+# reruns ff 125 C and tt 27 C and fails when design/integrator_held.txt differs or the leakage is over
+integrator-held-check: build/netlist/integrator.spice
+	OMP_NUM_THREADS=1 $(PYTHON) -m lubeloop.held --check --workers $(SIZER_WORKERS)
+
+# supply count per point from design/integrator_held.txt and the sizing's switching current
+integrator-supply:
+	$(PYTHON) -m lubeloop.supply_count
+
+integrator-supply-check:
+	$(PYTHON) -m lubeloop.supply_count --check

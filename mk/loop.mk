@@ -16,7 +16,9 @@ robustness:
 # It imports numpy.distutils, which numpy has only up to Python 3.11, and past 3.12 pip spends
 # minutes on a source build of scipy that fails. The venv is therefore made from the Python that
 # .ci/run takes, a newer one is refused at once, and every package but deltasigma (an sdist only)
-# must come as a wheel. When the install fails the benchmark says so and runs our loop alone.
+# must come as a wheel. numpy.distutils also imports distutils.msvccompiler, which setuptools 74
+# dropped, so setuptools is held below 74. When the install fails the benchmark says so and runs
+# our loop alone.
 DELTASIGMA_VENV := build/deltasigma-venv
 DELTASIGMA_PYTHON ?= $(shell command -v python3.11 || command -v python3)
 
@@ -28,7 +30,7 @@ loop-benchmark:
 	    else \
 	        "$(DELTASIGMA_PYTHON)" -m venv $(DELTASIGMA_VENV) && \
 	        $(DELTASIGMA_VENV)/bin/pip install -q --progress-bar off --only-binary :all: --no-binary deltasigma \
-	            deltasigma==0.2.2 'numpy<2' 'scipy<1.12' 'matplotlib<3.8' \
+	            deltasigma==0.2.2 'numpy<2' 'scipy<1.12' 'matplotlib<3.8' 'setuptools<74' \
 	        || { echo "deltasigma: does not install in $(DELTASIGMA_PYTHON), see the pip output above"; rm -rf $(DELTASIGMA_VENV); }; \
 	    fi; \
 	fi

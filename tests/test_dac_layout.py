@@ -11,7 +11,7 @@ from lubeloop.sizing_file import SizingError
 
 PLACEHOLDER = "design/integrator.placeholder.toml"
 NETS = ["vgp", "vgn", "outp", "outn", "bpp", "bpn", "inp", "inn", "refp", "refn",
-        "phi1d", "phi2d", "phi2db", "vdd", "vss"]
+        "phi1d", "phi2d", "vdd", "vss"]
 
 
 def draw(sizing):
@@ -152,7 +152,25 @@ def test_bit_labels_sit_in_the_inverter_band(drawn):
         assert low - 1.0 <= texts[f"d[{k}]"] <= high + 1.0
 
 
+def test_bit_inverters_stand_left_of_their_units_bit_pins(drawn):
+    # d[k] and db[k] reach both sides on two tracks, which cross only if the inverter's pins
+    # lie left of both bit pins of its units
+    canvas, block = drawn
+    for k, box in enumerate(block.inverters):
+        assert box[0] < block.slices["p"][k]
+
+
 # limits
+
+
+@pytest.mark.parametrize("clear, draws", [(0.46, True), (0.47, False)])
+def test_bit_pins_a_pad_pitch_apart_just_draw(sizing, monkeypatch, clear, draws):
+    monkeypatch.setattr(dac, "BIT_CLEAR", clear)
+    if draws:
+        draw(sizing)
+    else:
+        with pytest.raises(ValueError, match="left of the unit's bit pins"):
+            draw(sizing)
 
 
 def test_unit_width_on_the_capm_rule_draws(sizing):

@@ -18,9 +18,14 @@ def figures(name):
     return first.figures(first.read_record(CASES / name))
 
 
-def post(tmp_path, name, capsys):
+BALANCE = ROOT / "tests" / "cases" / "balance"
+
+
+def post(tmp_path, name, capsys, start="vcm.txt"):
     if name is not None:
         (tmp_path / first.RECORD).write_bytes((CASES / name).read_bytes())
+    if start is not None:
+        (tmp_path / "balance.txt").write_bytes((BALANCE / start).read_bytes())
     code = first.post([str(tmp_path)])
     return code, capsys.readouterr()
 
@@ -94,7 +99,8 @@ def test_post_prints_every_figure(tmp_path, capsys):
     code, out = post(tmp_path, "nominal.txt", capsys)
     assert code == 0
     names = [line.split(" = ")[0] for line in out.out.splitlines()]
-    assert names == [f"step{k}_mv" for k in range(1, 8)] + ["cm_error_mv", "cm_last_v"]
+    assert names == [f"step{k}_mv" for k in range(1, 8)] + ["cm_error_mv", "cm_last_v", "balance_v",
+                                                            "cmc_balance_v"]
 
 
 def test_step_just_past_five_percent_fails_and_just_inside_passes():
@@ -135,8 +141,21 @@ def test_unreadable_records_fail(tmp_path, capsys, name, says):
     assert says in out.err
 
 
+@pytest.mark.parametrize("start, says", [(None, "no balance record"), ("past.txt", "2.10 mV")])
+def test_post_fails_without_a_balance_that_holds(tmp_path, capsys, start, says):
+    code, out = post(tmp_path, "nominal.txt", capsys, start=start)
+    assert code == 1 and says in out.err
+
+
+def test_post_prints_the_balance_of_the_run(tmp_path, capsys):
+    code, out = post(tmp_path, "nominal.txt", capsys, start="schematic_ff125.txt")
+    assert code == 0
+    assert "balance_v = 0.557584" in out.out and "cmc_balance_v = 0.526665" in out.out
+
+
 def test_post_script_runs_from_the_bench_folder(tmp_path):
     (tmp_path / first.RECORD).write_bytes((CASES / "nominal.txt").read_bytes())
+    (tmp_path / "balance.txt").write_bytes((BALANCE / "vcm.txt").read_bytes())
     done = subprocess.run([sys.executable, str(ROOT / "benches" / "integrator_first_post.py")],
                           env=dict(os.environ, SIGNOFF_DIR=str(tmp_path)), capture_output=True,
                           text=True)

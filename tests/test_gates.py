@@ -8,7 +8,7 @@ from lubeloop.layout.tech import LAYERS
 from lubeloop.sizing_file import SizingError
 
 PLACEHOLDER = "design/integrator.placeholder.toml"
-DRAWN = ("nwell", "diff", "tap", "poly", "licon", "li", "mcon", "met1", "nsdm", "psdm", "lvtn", "npc")
+DRAWN = ("nwell", "diff", "tap", "poly", "licon", "li", "mcon", "met1", "nsdm", "psdm", "npc")
 
 
 def sizing_text(changes=()):
@@ -76,7 +76,7 @@ def test_rails_span_the_width_on_the_edges(name, sizes):
 @pytest.mark.parametrize("name", gates.CELLS)
 def test_pins_are_met1_pads_for_a_via_on_one_line(name, sizes):
     layout, cell, box, pins = drawn(name, sizes)
-    inputs = ["a"] if "inverter" in name else ["a", "b"]
+    inputs = ["a", "b"] if name in gates.NANDS else ["a"]
     assert set(pins) == set(inputs) | {"y", "vdd", "vss"}
     metal = region(layout, cell, "met1")
     lines = set()
@@ -95,7 +95,7 @@ def test_pins_are_met1_pads_for_a_via_on_one_line(name, sizes):
 
 
 def test_the_bit_gates_fit_their_width(sizes):
-    for name in ("inverter", "nand2", "nor2"):
+    for name in gates.CELLS:
         assert gates.cell_width(name, sizes) <= 2.5
 
 
@@ -132,7 +132,61 @@ def test_abutted_row_merges_its_bands(sizes):
         for (_, left, _), (_, right, _) in zip(placed, placed[1:]):
             assert left[2] == right[0]
     # the upper row's vdd band, the shared vss band and the lower row's vdd band each run whole
-    for name, pieces in (("tap", 3), ("nwell", 2), ("lvtn", 2), ("npc", 2)):
+    for name, pieces in (("tap", 3), ("nwell", 2), ("npc", 2)):
+        assert region(layout, canvas.cell, name).count() == pieces, name
+
+
+def test_standard_devices_have_no_lvt_implant(sizes):
+    layout = kdb.Layout()
+    layout.dbu = 0.001
+    canvas = Canvas(layout, "row")
+    gates.draw_test_row(canvas, sizes)
+    assert region(layout, canvas.cell, "lvtn").is_empty()
+
+
+def gate_boxes(layout, cell, well):
+    """(width, length) in um of every gate inside (well True) or outside the n-well."""
+    gate = region(layout, cell, "poly") & region(layout, cell, "diff")
+    nwell = region(layout, cell, "nwell")
+    chosen = (gate & nwell) if well else (gate - nwell)
+    return sorted((round(b.height() / 1000, 3), round(b.width() / 1000, 3)) for b in (p.bbox() for p in chosen.each()))
+
+
+def test_nand_pmos_take_their_own_widths(sizes):
+    # the PMOS on the bit input holds the output only and is narrower than the one on phi2d
+    layout, cell, _, _ = drawn("nand2", sizes)
+    roles = sizes["role"]
+    assert gate_boxes(layout, cell, True) == sorted([(roles["nand2_hold"]["wf"], 0.15), (roles["nand2_p"]["wf"], 0.15)])
+    assert gate_boxes(layout, cell, False) == [(roles["nand2_n"]["wf"], 0.15)] * 2
+
+
+@pytest.mark.parametrize("hold, wide", [(0.42, 3.0), (3.0, 0.42)])
+def test_unequal_fingers_keep_the_poly_off_the_step_both_ways(tmp_path, hold, wide):
+    # poly.4: 0.075 um from a finger's poly to the other finger's wider diffusion
+    path = tmp_path / "s.toml"
+    path.write_text(sizing_text([("nand2_hold", "wf", hold), ("nand2_p", "wf", wide)]))
+    layout = gates.build(path)
+    cell = layout.cell("nand2")
+    field = region(layout, cell, "poly") - region(layout, cell, "diff")
+
+    def closer(limit):
+        # a gate's own end meets its diffusion at 0, which is no spacing
+        pairs = field.separation_check(region(layout, cell, "diff"), limit, False, kdb.Metrics.Projection)
+        return [pair.distance() for pair in pairs.each() if pair.distance() > 0]
+
+    assert closer(75) == [] and closer(76) == [75]
+    assert gate_boxes(layout, cell, True) == sorted([(hold, 0.15), (wide, 0.15)])
+
+
+def test_fill_keeps_the_bands_whole_across_a_gap(sizes):
+    layout = kdb.Layout()
+    layout.dbu = 0.001
+    canvas = Canvas(layout, "gap")
+    first, _ = gates.draw(canvas, "inverter", sizes, 0.0, 0.0)
+    second, _ = gates.draw(canvas, "nand2", sizes, first[2] + 0.34, 0.0)
+    gates.fill(canvas, sizes, first[2], second[0])
+    # each implant in two bands (one over a tap, one over the devices), and a tap on each rail
+    for name, pieces in (("nsdm", 2), ("psdm", 2), ("tap", 2)):
         assert region(layout, canvas.cell, name).count() == pieces, name
 
 
@@ -143,7 +197,8 @@ def test_placeholder_sizes_draw():
 
 @pytest.mark.parametrize("change, says", [
     (("nand2_n", "wf", 0.425), "grid"),
-    (("nor2_n", "wf", 0.40), "nor2_n"),
+    (("refn_nand_n", "wf", 0.40), "refn_nand_n"),
+    (("nand2_hold", "kind", '"pfet_01v8_lvt"'), "nand2_hold"),
     (("inverter_p", "l", 0.153), "grid"),
 ])
 def test_bad_role_size_is_refused_by_the_reader(change, says, tmp_path):
@@ -155,9 +210,12 @@ def test_bad_role_size_is_refused_by_the_reader(change, says, tmp_path):
 
 @pytest.mark.parametrize("role, key, value, says", [
     ("nand2_n", "wf", 0.425, "grid"),
-    ("nor2_n", "wf", 0.40, "no model"),
-    ("inverter_p", "l", 0.15, "no model"),
+    ("refn_nand_n", "wf", 0.40, "no model"),
+    ("inverter_p", "l", 0.14, "no model"),
     ("nand2_p", "nf", 2, "one finger"),
+    ("nand2_hold", "nf", 2, "one finger"),
+    ("nand2_hold", "l", 0.2, "one l"),
+    ("nand2_p", "kind", "pfet_01v8_lvt", "drawn in nfet_01v8 and pfet_01v8"),
 ])
 def test_bad_role_size_is_refused_by_draw(sizes, role, key, value, says):
     changed = {r: dict(s) for r, s in sizes["role"].items()}
@@ -166,11 +224,11 @@ def test_bad_role_size_is_refused_by_draw(sizes, role, key, value, says):
         drawn("nand2", changed)
 
 
-def test_clock_inverter_takes_any_fingers(tmp_path):
+def test_refn_driver_takes_any_fingers(tmp_path):
     path = tmp_path / "s.toml"
-    path.write_text(sizing_text([("clock_p", "nf", 3), ("clock_n", "nf", 5)]))
+    path.write_text(sizing_text([("refn_driver_p", "nf", 3), ("refn_driver_n", "nf", 5)]))
     layout = gates.build(path)
-    cell = layout.cell("clock_inverter")
+    cell = layout.cell("refn_driver")
     poly = region(layout, cell, "poly")
     gate = poly & region(layout, cell, "diff")
     assert gate.count() == 8

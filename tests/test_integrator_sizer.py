@@ -1,15 +1,17 @@
 import dataclasses
 import math
 import re
+import tomllib
 from pathlib import Path
 
 import numpy as np
 import pytest
 
+from lubeloop import integrator, loop
 from lubeloop import integrator_sizer as sizer
-from lubeloop import loop
 from lubeloop.gmid import Table
 from lubeloop.integrator_sizing import read_sizing
+from lubeloop.sizing_file import SizingError
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = Path(__file__).parent / "cases" / "integrator_sizer"
@@ -216,16 +218,17 @@ def _changed(roles, role, **values):
 
 
 @pytest.mark.parametrize("role,values,passes", [
-    ("clock_p", {"wf": 5.0}, True),
-    ("clock_p", {"wf": 5.01}, False),
-    ("clock_n", {"nf": 7}, True),
+    ("refn_driver_p", {"wf": 5.0}, True),
+    ("refn_driver_p", {"wf": 5.01}, False),
+    ("refn_driver_n", {"nf": 7}, True),
     ("refn", {"wf": 0.42}, True),
     ("refn", {"wf": 0.41}, False),
     ("cmfb_out", {"wf": 0.415}, False),
     ("input", {"l": 0.505}, False),
     ("nand2_n", {"wf": 5.0}, True),
     ("nand2_n", {"wf": 5.01}, False),
-    ("nor2_p", {"nf": 2}, False),
+    ("refn_nand_p", {"nf": 2}, False),
+    ("nand2_hold", {"nf": 2}, False),
     ("inverter_n", {"nf": 2}, False),
     ("refp", {"nf": 0}, False),
     ("refp", {"nf": 2.0}, False),
@@ -253,61 +256,97 @@ def test_shared_diffusion_needs_equal_shapes_both_orders(design, role, key, step
         sizer.check_layout(roles)
 
 
-def test_layout_missing_role_fails(design):
+@pytest.mark.parametrize("role", ["refn_nand_p", "nand2_hold"])
+def test_layout_missing_role_fails(design, role):
     roles = design.roles()
-    del roles["nor2_p"]
-    with pytest.raises(sizer.CheckFailed, match="nor2_p"):
+    del roles[role]
+    with pytest.raises(sizer.CheckFailed, match=role):
         sizer.check_layout(roles)
 
 
 def _edge_for_five_um(design, inputs, table, monkeypatch):
-    # the nor2 edge limit at which its PMOS, left uncapped, needs exactly one 5 um finger
+    # the nand2 edge limit at which its PMOS, left uncapped, needs exactly one 5 um finger
     trial = sizer.Sizer(inputs, table)
-    ratio = trial.mobility_ratio()
     low, high = 20e-12, 150e-12
     with monkeypatch.context() as patch:
         patch.setattr(sizer, "WF_MAX", math.inf)
         for _ in range(30):
             middle = (low + high) / 2
-            patch.setitem(sizer.EDGES, "nor2", middle)
-            _, p = trial.size_gate("nor2", design.widths, {}, ratio)
+            patch.setitem(sizer.EDGES, "nand2", middle)
+            _, p = trial.size_gate("nand2", design.widths, {})
             low, high = (middle, high) if p > 5.0 else (low, middle)
     return high
 
 
-@pytest.mark.parametrize("scale,capped,missed", [(1.01, False, False), (0.99, True, None), (0.7, True, True)])
+@pytest.mark.parametrize("scale,capped", [(1.01, False), (0.99, True), (0.7, True)])
 def test_single_finger_cap_is_a_miss_not_a_failure(design, inputs, table, tmp_path, monkeypatch, capsys,
-                                                    scale, capped, missed):
-    # Just past the cap the NMOS, sized again for its own edge, sheds enough drain that the
-    # rise may still be met, so there the miss must follow from the rise figure.
+                                                    scale, capped):
     edge = _edge_for_five_um(design, inputs, table, monkeypatch) * scale
-    monkeypatch.setitem(sizer.EDGES, "nor2", edge)
+    monkeypatch.setitem(sizer.EDGES, "nand2", edge)
     result = sizer.design(tables=table)
-    n, p = result.gates["nor2"]
+    n, p = result.gates["nand2"]
     assert (p == 5.0) == capped and p <= 5.0 and n < 5.0
-    (_, fall), (_, rise) = result.timing["nor2"]
+    (_, fall), (_, rise) = result.timing["nand2"]
     assert fall <= edge * (1 + 1e-5)
-    if missed is None:
-        missed = rise > edge * (1 + 1e-5)
-    assert (rise > edge * (1 + 1e-5)) == missed
-    assert [m.split(" ps")[0].rsplit(" ", 1)[0] for m in result.misses] == (["nor2 rise"] if missed else [])
+    assert (rise > edge * (1 + 1e-5)) == capped
+    assert [m.split(" ps")[0].rsplit(" ", 1)[0] for m in result.misses] == (["nand2 rise"] if capped else [])
     args = ["--output", str(tmp_path / "out.toml"), "--report", str(tmp_path / "out.txt")]
     assert sizer.main(args) == 0
-    assert ("miss: nor2 rise" in capsys.readouterr().out) == missed
-    assert ("miss: nor2 rise" in (tmp_path / "out.txt").read_text()) == missed
+    assert ("miss: nand2 rise" in capsys.readouterr().out) == capped
+    assert ("miss: nand2 rise" in (tmp_path / "out.txt").read_text()) == capped
     sizer.check_layout(result.roles())
 
 
 def test_edge_over_its_limit_fails_unless_held(design):
     timing = dict(design.timing)
-    (point, fall), rise = timing["clock"]
-    timing["clock"] = ((point, sizer.EDGES["clock"] * 1.001), rise)
-    with pytest.raises(sizer.CheckFailed, match="clock: fall"):
+    (point, fall), rise = timing["refn_driver"]
+    timing["refn_driver"] = ((point, sizer.EDGES["refn_driver"] * 1.001), rise)
+    with pytest.raises(sizer.CheckFailed, match="refn_driver: fall"):
         sizer.edge_misses(design.gates, timing)
     assert sizer.edge_misses(design.gates, design.timing) == []
 
 
-@pytest.mark.xfail(strict=True, reason="the switch drivers draw 150.3 uA from vdd at ff 125 C, "
+# edges at the worst of the nine points
+
+COLD, HOT = ("ss", -40), ("ss", 125)
+
+
+@pytest.mark.parametrize("figures, fall_at, rise_at", [
+    ({COLD: (1.0, 3.0), HOT: (2.0, 1.0)}, HOT, COLD),
+    ({HOT: (2.0, 1.0), COLD: (1.0, 3.0)}, HOT, COLD),
+    ({COLD: (2.0, 1.0), HOT: (1.0, 3.0)}, COLD, HOT),
+    ({HOT: (1.0, 3.0), COLD: (2.0, 1.0)}, COLD, HOT),
+])
+def test_worst_edges_pick_each_edge_s_own_point_in_both_orders(figures, fall_at, rise_at):
+    (fall_point, fall), (rise_point, rise) = sizer.worst_edges(figures)
+    assert (fall_point, fall, rise_point, rise) == (fall_at, 2.0, rise_at, 3.0)
+
+
+@pytest.mark.parametrize("weak", [COLD, HOT])
+def test_gates_are_sized_where_their_pmos_is_weakest(design, inputs, table, monkeypatch, weak):
+    # the table's pfet_01v8 is weakest cold; a drive made 3 % under that hot moves the rise there
+    trial = sizer.Sizer(inputs, table)
+    drive = trial.drive
+
+    def weakened(kind, point):
+        return 0.97 * drive(kind, COLD) if kind == sizer.LOGIC_P and point == weak else drive(kind, point)
+
+    monkeypatch.setattr(trial, "drive", weakened)
+    sizes, timing = trial.size_gates(design.widths)
+    for gate in ("nand2", "refn_driver", "refn_nand"):
+        (_, _), (rise_point, rise) = timing[gate]
+        assert rise_point == weak
+        # or a miss, with the PMOS held at one finger
+        assert rise <= sizer.EDGES[gate] * (1 + 1e-6) or sizes[gate][1] == sizer.WF_MAX
+
+
+def test_committed_gates_rise_slowest_cold_and_fall_slowest_hot(design):
+    for gate in sizer.GATES:
+        (fall_point, _), (rise_point, _) = design.timing[gate]
+        assert (fall_point, rise_point) == (HOT, COLD), gate
+
+
+@pytest.mark.xfail(strict=True, reason="the switch drivers draw 101.7 uA from vdd at ff 125 C, "
                                        "over the 30 to 60 uA budgeted")
 def test_supply_inside_the_budget(design):
     assert sizer.PLAN_SUPPLY_UA[0] <= design.supply["vdd_ua"] <= sizer.PLAN_SUPPLY_UA[1]
@@ -402,21 +441,132 @@ def test_toggle_current_by_hand():
 
 
 def test_refn_gates_current_by_hand(design):
-    # 31 NOR gates each charge one refn gate, their own output drains and a wire every period
+    # 31 drivers each charge one refn gate, their own output drains and a wire every period
     point = design.supply["point"]
     lvt = np.load(TABLES / "gmid_nfet_01v8_lvt.npz")
-    pmos = np.load(TABLES / "gmid_pfet_01v8_lvt.npz")
+    nmos = np.load(TABLES / "gmid_nfet_01v8.npz")
+    pmos = np.load(TABLES / "gmid_pfet_01v8.npz")
     c, t = _index(lvt, *point)
     vgs = np.asarray(lvt["vgs"], float)
     cgg = np.asarray(lvt["cgg"][c, t, 0, 0, 0], float)
     top = vgs <= 0.9 + 1e-9
     gate = (np.trapezoid(cgg[top], vgs[top]) + cgg[0] * 0.3) / 1.2 * 1e-15
-    n, p = design.gates["nor2"]
-    drains = (2 * n * float(lvt["cdd"][c, t, 0, 0, 0, 0]) + p * float(pmos["cdd"][c, t, 0, 0, 0, 0])) * 1e-15
+    n, p = design.gates["refn_driver"]
+    # the standard devices' tables start at L = 0.15 um
+    drains = (n * float(nmos["cdd"][c, t, 0, 0, 0, 0]) + p * float(pmos["cdd"][c, t, 0, 0, 0, 0])) * 1e-15
     charge = 31 * (design.widths["refn"] * gate + 2e-15 + drains)
-    assert design.supply["vdd"]["refn gates (31 NOR2)"] == pytest.approx(charge, rel=1e-3)
+    assert design.supply["vdd"]["refn gates (31 drivers)"] == pytest.approx(charge, rel=1e-3)
     total = sum(design.supply["vdd"].values())
     assert design.supply["vdd_ua"] == pytest.approx(total * 1.2 * 64e6 * 1e6, rel=1e-6)
+
+
+def test_supply_at_every_point(design):
+    points = design.supply["points"]
+    assert set(points) == set(sizer.POINTS)
+    assert max(points.values()) == pytest.approx(design.supply["vdd_ua"])
+    assert points[design.supply["point"]] == pytest.approx(design.supply["vdd_ua"])
+    written = tomllib.loads(sizer.OUTPUT.read_text())["supply"]["points"]
+    assert {key: value for key, value in written.items()} == {
+        f"{corner} {temp}": round(value, 1) for (corner, temp), value in points.items()}
+
+
+# static current of the gates
+
+def _cell(name):
+    return next(c for c in integrator.cells(1, 1, 1) if c.name == name)
+
+
+@pytest.mark.parametrize("levels, output, leaking", [
+    ({"a": 1, "b": 1}, 0, {"mpa", "mpb"}),      # both PMOS off with the full rail across
+    ({"a": 0, "b": 1}, 1, {"mna"}),             # the lower NMOS conducts, so the upper one leaks
+    ({"a": 1, "b": 0}, 1, {"mnb"}),             # and the other way round
+    ({"a": 0, "b": 0}, 1, {"mna"}),             # a stack that is off throughout counts once
+])
+def test_nand_static_state(levels, output, leaking):
+    level, devices = sizer.static_state(_cell("nand2"), levels)
+    assert level == output and {d.name for d in devices} == leaking
+
+
+@pytest.mark.parametrize("levels", [{"a": 1}, {"a": 1, "b": 0.5}])
+def test_static_state_needs_every_input_level(levels):
+    with pytest.raises(sizer.SizerError, match="no logic level"):
+        sizer.static_state(_cell("nand2"), levels)
+
+
+def test_driver_leak_by_hand(design, inputs, table):
+    # a driver whose input is high holds refn off, and its PMOS leaks at ff 125 C
+    pmos = np.load(TABLES / "gmid_pfet_01v8.npz")
+    c, t = _index(pmos, "ff", 125)
+    assert float(pmos["vds"][-1]) == pytest.approx(1.2) and float(pmos["vgs"][0]) == 0
+    per_um = float(pmos["id"][c, t, 0, 0, -1, 0])
+    trial = sizer.Sizer(inputs, table)
+    assert trial.off_current(sizer.LOGIC_P, ("ff", 125)) == pytest.approx(per_um, rel=1e-9)
+    _, leaking = sizer.static_state(_cell("refn_driver"), {"a": 1})
+    roles = design.roles()
+    width = sum(roles[d.role][2] * roles[d.role][3] for d in leaking)
+    assert width == pytest.approx(design.gates["refn_driver"][1])
+    # about 31 nA/um, over 2.89 um
+    assert per_um * width == pytest.approx(88.7e-9, rel=0.02)
+
+
+def test_leakage_phases_and_weights_by_hand(design, inputs, table):
+    trial = sizer.Sizer(inputs, table)
+    point = sizer.LEAK_POINT
+    off_n, off_p = (trial.off_current(kind, point) for kind in (sizer.LOGIC_N, sizer.LOGIC_P))
+    g = design.gates
+    hold = sizer.HOLD_WIDTH
+    inverters = 31 / 2 * (g["inverter"][1] * off_p + g["inverter"][0] * off_n)
+    # phi2d low: every NAND2 output high, every driver output low
+    phase1 = 62 * ((g["nand2"][0] + g["refn_nand"][0]) * off_n + g["refn_driver"][1] * off_p) + inverters
+    # phi2d high: half the NAND2s of each kind low, half the drivers high
+    phase2 = (31 * ((g["nand2"][1] + hold) * off_p + g["nand2"][0] * off_n)
+              + 31 * ((g["refn_nand"][1] + hold) * off_p + g["refn_nand"][0] * off_n)
+              + 31 * (g["refn_driver"][0] * off_n + g["refn_driver"][1] * off_p) + inverters)
+    share = (15.525 - 7.8125) / 15.625
+    got = design.leakage[point]
+    assert got[0] == pytest.approx(phase1, rel=1e-9)
+    assert got[1] == pytest.approx(phase2, rel=1e-9)
+    assert got[2] == pytest.approx((1 - share) * phase1 + share * phase2, rel=1e-9)
+    written = tomllib.loads(sizer.OUTPUT.read_text())["leakage"]
+    assert written["weighted_ua"] == pytest.approx(got[2] * 1e6, abs=1e-3)
+    assert written["phase2_share"] == pytest.approx(share, abs=1e-4)
+
+
+@pytest.mark.parametrize("scale, passes", [(1.001, True), (0.999, False)])
+def test_leakage_just_past_its_limit_fails(design, scale, passes):
+    limit = design.leakage[sizer.LEAK_POINT][2] * 1e6 * scale
+    if passes:
+        sizer.check_leakage(design.leakage, limit)
+    else:
+        with pytest.raises(sizer.CheckFailed, match="gate leakage at ff 125 C"):
+            sizer.check_leakage(design.leakage, limit)
+
+
+@pytest.mark.parametrize("figures", [{}, {("ff", 125): (1e-6, 1e-6, math.nan)}])
+def test_leakage_without_a_figure_fails(figures):
+    with pytest.raises(sizer.CheckFailed):
+        sizer.check_leakage(figures)
+
+
+def test_committed_leakage_is_inside_the_budget(design):
+    assert design.leakage[sizer.LEAK_POINT][2] * 1e6 <= sizer.LEAK_LIMIT_UA
+
+
+# sizing reader
+
+@pytest.mark.parametrize("old, new, says", [
+    ('[role.nand2_p]\nkind = "pfet_01v8"', '[role.nand2_p]\nkind = "pfet_01v8_lvt"', "needs pfet_01v8"),
+    ('[role.refn_driver_n]\nkind = "nfet_01v8"', '[role.refn_driver_n]\nkind = "nfet_01v8_lvt"', "needs nfet_01v8"),
+    ("[role.inverter_p]\nkind = \"pfet_01v8\"\nl = 0.15", "[role.inverter_p]\nkind = \"pfet_01v8\"\nl = 0.14",
+     "l at least 0.15"),
+])
+def test_sizing_reader_refuses_a_gate_in_another_kind(tmp_path, old, new, says):
+    text = sizer.OUTPUT.read_text()
+    assert old in text
+    path = tmp_path / "integrator.toml"
+    path.write_text(text.replace(old, new))
+    with pytest.raises(SizingError, match=says):
+        read_sizing(path)
 
 
 # committed files
@@ -454,20 +604,21 @@ def test_input_leak_by_hand(design):
 
 
 def test_nand_fall_by_hand(design):
-    # NAND2 pulling the refp gate down at ss 125 C through its two NMOS in series
-    lvt = np.load(TABLES / "gmid_nfet_01v8_lvt.npz")
-    pmos = np.load(TABLES / "gmid_pfet_01v8_lvt.npz")
-    c, t = _index(lvt, "ss", 125)
-    short, long = float(lvt["id"][c, t, 0, 0, -1, -1]), float(lvt["id"][c, t, 1, 0, -1, -1])
-    power = math.log(short / long) / math.log(0.5 / 0.35)
-    drive = short * min(0.35 / 0.15, (0.35 / 0.15) ** power)
+    # NAND2 pulling the refp gate down at ss 125 C through its two NMOS in series, with the
+    # drive and junctions of nfet_01v8 and pfet_01v8 read at L = 0.15 um
+    nmos = np.load(TABLES / "gmid_nfet_01v8.npz")
+    pmos = np.load(TABLES / "gmid_pfet_01v8.npz")
+    lvt = np.load(TABLES / "gmid_pfet_01v8_lvt.npz")
+    c, t = _index(nmos, "ss", 125)
+    assert float(nmos["lengths"][0]) == pytest.approx(0.15)
+    drive = float(nmos["id"][c, t, 0, 0, -1, -1])
     n, p = design.gates["nand2"]
-    vgs = np.asarray(pmos["vgs"], float)
-    cgg = np.asarray(pmos["cgg"][c, t, 0, 0, 0], float)
+    vgs = np.asarray(lvt["vgs"], float)
+    cgg = np.asarray(lvt["cgg"][c, t, 0, 0, 0], float)
     top = vgs <= 0.9 + 1e-9
     gate = (np.trapezoid(cgg[top], vgs[top]) + cgg[0] * 0.3) / 1.2 * 1e-15
-    load = (design.widths["refp"] * gate + 2e-15
-            + (2 * p * float(pmos["cdd"][c, t, 0, 0, 0, 0]) + n * float(lvt["cdd"][c, t, 0, 0, 0, 0])) * 1e-15)
+    drains = (p + sizer.HOLD_WIDTH) * float(pmos["cdd"][c, t, 0, 0, 0, 0]) + n * float(nmos["cdd"][c, t, 0, 0, 0, 0])
+    load = design.widths["refp"] * gate + 2e-15 + drains * 1e-15
     fall = 0.8 * load * 1.2 / (drive * n / 2)
     (point, figure), _ = design.timing["nand2"]
     assert point == ("ss", 125)

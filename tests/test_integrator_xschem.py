@@ -11,7 +11,7 @@ from lubeloop import integrator_xschem as drawn
 
 PLACEHOLDER = drawn.PLACEHOLDER
 PDK_ROOT = os.environ.get("PDK_ROOT", "/opt/pdk")
-CELLS = ["inverter", "nand2", "nor2", "clock_inverter", "dac_unit", "integrator"]
+CELLS = ["inverter", "nand2", "refn_nand", "refn_driver", "dac_unit", "integrator"]
 
 
 def sizing_data():
@@ -163,7 +163,7 @@ def without_line(tmp_path, path, start):
 
 
 @pytest.mark.parametrize("old, new, problem", [
-    (".subckt nor2 ", ".subckt nor3 ", "no .subckt nor2"),
+    (".subckt refn_nand ", ".subckt refn_nand3 ", "no .subckt refn_nand"),
     (".subckt dac_unit ", ".subckt dac_units ", "no .subckt dac_unit"),
     ("Xm_vg_p ", "Xm_vgp ", "missing instance xm_vg_p"),
     ("Xc_s plate", "Xc_t plate", "missing instance xc_s"),
@@ -177,7 +177,7 @@ def without_line(tmp_path, path, start):
      "w = 49, expected 50"),
     ("Xm_in tp phi1d in vss sky130_fd_pr__nfet_03v3_nvt L=0.5", "Xm_in tp phi1d in vss sky130_fd_pr__nfet_03v3_nvt L=0.51",
      "l = 0.51, expected 0.5"),
-    ("W=8 nf=4", "W=8 nf=2", "nf = 2, expected 4"),
+    ("W=50 nf=10", "W=50 nf=8", "nf = 8, expected 10"),
     ("Xm_refp tp gp refp vdd", "Xm_refp tp gn refp vdd", "nets"),
     ("x_up[3] inp bpp", "x_up[3] inp bpx", "x_up3: nets"),
     ("x_un[5] inn bpn refp refn db[5]", "x_un[5] inn bpn refp refn d[5]", "x_un5: nets"),
@@ -185,9 +185,12 @@ def without_line(tmp_path, path, start):
     ("Xc_s plate tp", "Xc_s tp plate", "xc_s: nets"),
     ("Xm_cy2_p cyp phi2 cmc", "Xm_cy2_p cyp phi2 cmc_p", "xm_cy2_p: nets"),
     ("x_ota vgn vgp", "x_ota vgp vgn", "x_ota: nets"),
-    ("x_clock phi2d phi2db vdd vss clock_inverter", "x_clock phi2d phi2db vdd vss clock_inverter m=2",
+    ("x_refn_driver gnb gn vdd vss refn_driver", "x_refn_driver gnb gn vdd vss refn_driver m=2",
      "parameters m on a cell of ours"),
-    ("x_nor bit phi2db gn vdd vss nor2", "x_nor bit phi2db gn vdd vss nand2", "model nand2, expected nor2"),
+    ("x_refn_nand bitb phi2d gnb vdd vss refn_nand", "x_refn_nand bitb phi2d gnb vdd vss nand2",
+     "model nand2, expected refn_nand"),
+    ("x_refn_nand bitb phi2d", "x_refn_nand bit phi2d", "x_refn_nand: nets"),
+    ("sky130_fd_pr__pfet_01v8 L=0.15 W=0.42", "sky130_fd_pr__pfet_01v8_lvt L=0.15 W=0.42", "expected sky130_fd_pr__pfet_01v8"),
     ("Xc_c_p cmc outp sky130_fd_pr__cap_mim_m3_1", "Xc_c_p cmc outp sky130_fd_pr__cap_mim_m3_2", "model"),
     (".subckt dac_unit in plate", ".subckt dac_unit plate in", "dac_unit: ports"),
     ("Xm_tail ", "Xm_tails ", "ota: missing instance xm_tail"),
@@ -213,8 +216,8 @@ def test_check_catches_a_missing_line(tmp_path, built, start, problem):
 
 def test_check_catches_an_extra_device(tmp_path, built):
     _, path = built
-    extra = "x_clock phi2d phi2db vdd vss clock_inverter\nx_spare phi2d phi2db vdd vss clock_inverter"
-    problems = drawn.check_netlist(mutate(tmp_path, path, "x_clock phi2d phi2db vdd vss clock_inverter", extra),
+    extra = "x_bit[0] d[0] db[0] vdd vss inverter\nx_spare d[0] db[0] vdd vss inverter"
+    problems = drawn.check_netlist(mutate(tmp_path, path, "x_bit[0] d[0] db[0] vdd vss inverter", extra),
                                    PLACEHOLDER)
     assert problems == ["integrator: unexpected instance x_spare"]
 
@@ -353,7 +356,7 @@ def test_probed_nets_are_labelled():
     text = sheet_text()
     labels = set(re.findall(r"^C \{lab_(?:pin|wire)\.sym\} .*lab=(\S+)\}", text, re.M))
     assert set(integrator.PROBED) <= labels
-    assert {"cxp", "cyp", "cxn", "cyn", "phi2db", "db[30:0]"} <= labels
+    assert {"cxp", "cyp", "cxn", "cyn", "d[30:0]", "db[30:0]"} <= labels
 
 
 def test_ports_are_pins_of_the_sheet():

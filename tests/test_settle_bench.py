@@ -17,14 +17,21 @@ def record(name):
     return bench.read_record(CASES / name)
 
 
-def figures(up, down):
-    return bench.figures({"up": record(up), "down": record(down)}, stop=CASE_STOP)
+BALANCE = bench.ROOT / "tests" / "cases" / "balance"
+START = {"out_balance": 0.6, "cmc_balance": 0.56, "cmb_balance": 0.56, "vcm_level": 0.6}
 
 
-def post(tmp_path, capsys, up="small_up.txt", down="small_down.txt", deck="run_nominal.sp"):
+def figures(up, down, start=START):
+    return bench.figures({"up": record(up), "down": record(down)}, start, stop=CASE_STOP)
+
+
+def post(tmp_path, capsys, up="small_up.txt", down="small_down.txt", deck="run_nominal.sp",
+         start="vcm.txt"):
     for name, case in (("settle_up.txt", up), ("settle_down.txt", down), ("run.sp", deck)):
         if case is not None:
             shutil.copy(CASES / case, tmp_path / name)
+    if start is not None:
+        shutil.copy(BALANCE / start, tmp_path / "balance.txt")
     code = bench.post([str(tmp_path)])
     return code, capsys.readouterr()
 
@@ -161,8 +168,10 @@ def test_post_prints_every_figure(tmp_path, capsys):
     code, out = post(tmp_path, capsys)
     assert code == 0
     names = [line.split(" = ")[0] for line in out.out.splitlines()]
-    assert names == ["error_pct", "envelope_pct", "error_up_pct", "envelope_up_pct", "drift_up_pct",
-                     "step_up_v", "error_down_pct", "envelope_down_pct", "drift_down_pct", "step_down_v"]
+    assert names == ["error_pct", "envelope_pct", "cm_offset_mv", "balance_v", "cmc_balance_v",
+                     "error_up_pct", "envelope_up_pct", "drift_up_pct", "step_up_v", "cm_offset_up_mv",
+                     "error_down_pct", "envelope_down_pct", "drift_down_pct", "step_down_v",
+                     "cm_offset_down_mv"]
     assert "error_pct = 0.3" in out.out
 
 
@@ -171,6 +180,7 @@ def test_post_prints_every_figure(tmp_path, capsys):
 def own_waveform(tmp_path, deck_text=None):
     shutil.copy(CASES / "schematic_ss125_up.txt", tmp_path / "settle_up.txt")
     shutil.copy(CASES / "schematic_ss125_down.txt", tmp_path / "settle_down.txt")
+    shutil.copy(BALANCE / "vcm.txt", tmp_path / "balance.txt")
     (tmp_path / "run.sp").write_text(deck_text or bench.DECK.read_text())
 
 
@@ -231,3 +241,44 @@ def test_slowing_tail_back_to_the_read_is_a_miss_only_past_its_bound():
     # the same tail after a step that leaves 0.6 %: 0.44 % read, so the rest could decide either way
     with pytest.raises(SettleError, match="could bring the 0.44"):
         figures("small_up.txt", "returning_close_down.txt")
+
+
+# the output common mode at the read against the balance
+def shifted(name, shift):
+    values = record(name)
+    return dict(values, **{"v(outp)": values["v(outp)"] + shift, "v(outn)": values["v(outn)"] + shift})
+
+
+@pytest.mark.parametrize("up_shift, down_shift", [(-0.0199, 0.0050), (0.0050, -0.0199)])
+def test_cm_offset_takes_the_larger_distance_in_either_order(up_shift, down_shift):
+    values = bench.figures({"up": shifted("small_up.txt", up_shift),
+                            "down": shifted("small_down.txt", down_shift)}, START, stop=CASE_STOP)
+    assert values["cm_offset_mv"] == pytest.approx(19.9, abs=1e-6)
+    assert values["cm_offset_up_mv"] == pytest.approx(up_shift * 1e3, abs=1e-6)
+    assert values["cm_offset_down_mv"] == pytest.approx(down_shift * 1e3, abs=1e-6)
+    assert bench.held_misses(values) == []
+
+
+@pytest.mark.parametrize("shift", [0.0201, -0.0201])
+def test_cm_offset_just_past_twenty_millivolts_is_a_held_miss(shift):
+    values = bench.figures({"up": shifted("small_up.txt", shift), "down": record("small_down.txt")},
+                           START, stop=CASE_STOP)
+    assert values["cm_offset_mv"] == pytest.approx(20.1, abs=1e-6)
+    assert [miss.split(":")[0] for miss in bench.held_misses(values)] == ["up"]
+
+
+def test_post_reads_the_offset_against_the_record_of_the_run(tmp_path, capsys):
+    # the same records against a balance 42.4 mV under vcm
+    code, out = post(tmp_path, capsys, start="schematic_ff125.txt")
+    assert code == 0
+    printed = dict(line.split(" = ") for line in out.out.splitlines())
+    assert float(printed["cm_offset_mv"]) == pytest.approx(42.42, abs=0.01)
+    assert float(printed["balance_v"]) == pytest.approx(0.557584, abs=1e-6)
+    assert "from the balance" in out.err
+
+
+@pytest.mark.parametrize("start, reason", [(None, "no balance record"), ("past.txt", "2.10 mV"),
+                                           ("garbled.txt", "not a row of numbers")])
+def test_post_fails_without_a_balance_that_holds(tmp_path, capsys, start, reason):
+    code, out = post(tmp_path, capsys, start=start)
+    assert code == 1 and reason in out.err

@@ -108,7 +108,7 @@ def test_deck_holds_the_generated_lines():
     assert deck[0].startswith("* supply:")
     for line in supply.deck_lines(*supply.load_codes()):
         assert line in deck
-    wrdata = next(line for line in deck if line.startswith("wrdata"))
+    wrdata = next(line for line in deck if line.startswith("wrdata supply.txt"))
     assert all(column in wrdata.split() for column in supply.record_columns())
     assert "tran 5p 93.75n 0 200p" in deck
 
@@ -132,3 +132,54 @@ def test_bad_codes_fail(tmp_path, text, reason):
     path.write_text(text)
     with pytest.raises(supply.SupplyError, match=reason):
         supply.load_codes(path)
+
+
+# the start and the common mode at the end
+BALANCE = Path(__file__).resolve().parent / "cases" / "balance"
+
+
+def whole_record(folder, common=0.55):
+    """A record with every column: the supply meter ramping at 500 uA, the others flat."""
+    columns = ["time"] + supply.record_columns() + list(supply.OUTPUTS)
+    time = np.linspace(0, 6 * supply.PERIOD, 6001)
+    rows = []
+    for name in columns:
+        if name == "time":
+            rows.append(time)
+        elif name == SUPPLY_COLUMN:
+            rows.append(-500e-6 * time / 1e-11)
+        elif name in ("v(outp)", "v(outn)"):
+            rows.append(np.full_like(time, common))
+        else:
+            rows.append(np.zeros_like(time))
+    lines = [" ".join(columns)] + [" ".join(f"{v:.12e}" for v in row) for row in np.array(rows).T]
+    (folder / supply.RECORD).write_text("\n".join(lines) + "\n")
+
+
+def test_cm_drift_reads_where_phi2_falls():
+    # the common mode where phi2 falls climbs 2 mV a period from 0.55 V; between the reads it
+    # dips 150 mV, which the figures must not see
+    time = np.linspace(0, 6 * supply.PERIOD, 60001)
+    period = np.floor(time / supply.PERIOD)
+    phase = time - period * supply.PERIOD
+    common = 0.55 + 0.002 * period - np.where(phase > supply.first_transient.FALL2 + 0.1e-9, 0.15, 0.0)
+    record = {"time": time, "v(outp)": common + 0.1, "v(outn)": common - 0.1}
+    values = supply.cm_drift(record, {"out_balance": 0.5576}, periods=6)
+    assert values["cm_end_offset_mv"] == pytest.approx((0.55 + 0.010 - 0.5576) * 1e3, abs=1e-6)
+    assert values["cm_drift_mv"] == pytest.approx(2 * (6 - supply.SKIP), abs=1e-6)
+
+
+@pytest.mark.parametrize("start, code", [("schematic_ff125.txt", 0), (None, 1), ("garbled.txt", 1)])
+def test_post_needs_the_balance_of_the_run(tmp_path, capsys, start, code):
+    whole_record(tmp_path)
+    if start is not None:
+        (tmp_path / "balance.txt").write_bytes((BALANCE / start).read_bytes())
+    assert supply.post([str(tmp_path)]) == code
+    out = capsys.readouterr()
+    if code == 0:
+        printed = dict(line.split(" = ") for line in out.out.splitlines())
+        assert float(printed["idd_ua"]) == pytest.approx(500, rel=1e-3)
+        assert float(printed["cm_end_offset_mv"]) == pytest.approx(-7.584, abs=0.01)
+        assert float(printed["cm_drift_mv"]) == pytest.approx(0, abs=1e-9)
+    else:
+        assert "supply: FAIL" in out.err

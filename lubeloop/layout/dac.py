@@ -25,7 +25,8 @@ BUS = 0.40                # met3 buses
 RAIL = 0.48               # met1 rails
 GN_X = 0.35               # gate verticals, from the column's left edge
 GP_X = 0.95
-GATES_X = 0.6
+GATES_X = 0.17            # a unit's gates, from the column's left edge
+UNIT_GATES = ("refn_nand", "refn_driver", "nand2")
 TP_FROM_CENTRE = 1.5      # the tp drop, right of the column centre
 DEVICE_GAP = 0.6          # right edge of a switch's diffusion to the tp drop
 STACK_GAP = 0.45
@@ -35,8 +36,10 @@ GAP_B = 1.3               # main row to the lower dummy row: bp in met4
 GAP_C = 1.6               # slice to the lower dummy row, clear of capm.11 for the top met3 bus
 STRAP = 1.2               # met4 from a top plate to its track
 BAND = 1.2                # between a slice band's gates and the inverter row
+TRACK_NEAR = 0.15         # the db track from the inverter row's edge
+BIT_CLEAR = 0.46          # a bit's vertical from another net's, a pad pitch
 SIDE_NETS = ("in", "bp", "vg", "out")
-SHARED = ("refp", "refn", "phi1d", "phi2d", "phi2db")
+SHARED = ("refp", "refn", "phi1d", "phi2d")
 
 
 @dataclass
@@ -122,18 +125,18 @@ def tp_offset(unit_width):
 def pitch_for(sizes, unit_width):
     widest = max(_diffusion_width(sizes[role]) for role in ("input", "refp", "refn"))
     need = 2 * (GP_X + 0.45 + widest + DEVICE_GAP - tp_offset(unit_width))
-    gate_width = gates.cell_width("nand2", sizes) + gates.cell_width("nor2", sizes)
-    return snap(max(LEAST_PITCH, mim.least_pitch(unit_width), need, GATES_X + gate_width + 0.4,
-                    GATES_X + gates.cell_width("inverter", sizes) + 1.4))
+    # the gates row is filled between the units' gates, so any gap between them will do
+    gate_width = sum(gates.cell_width(name, sizes) for name in UNIT_GATES)
+    return snap(max(LEAST_PITCH, mim.least_pitch(unit_width), need, GATES_X + gate_width))
 
 
 class SideDrawer:
     """Draws the p side in its own frame, from the gates row at y = 0 up to the array.
 
-    The stack over the gates is the jog band (phi2db and phi2d in met3, the gp and gn jogs in
-    met1), refp in the nwell that continues the gates' own, a p-tap strip, refn and the input
-    switch, then the lower dummy row, the main row and the upper dummy row. A slice's tp drop
-    runs in met2 right of its switches, and its gate wires in met2 left of them.
+    The stack over the gates is the jog band (the gnb jog in met1, phi2d in met3, the gp and gn
+    jogs in met1), refp in the nwell that continues the gates' own, a p-tap strip, refn and the
+    input switch, then the lower dummy row, the main row and the upper dummy row. A slice's tp
+    drop runs in met2 right of its switches, and its gate wires in met2 left of them.
     """
 
     def __init__(self, canvas, sizing, pitch, order):
@@ -157,18 +160,15 @@ class SideDrawer:
         height = gates.row_height(sizes)
         self.units = [c for c, kind in enumerate(self.order) if kind == "cs"]
 
-        # rails of the gates row and the nwell over its PMOS half
+        # rails and bands of the gates row, whole between the units' gates
         for net, centre in (("vss", 0.0), ("vdd", height)):
             self.add_bus(net, "met1", (0.0, centre - RAIL / 2, self.width, centre + RAIL / 2))
-        frame = gates.frame(sizes)
-        canvas.box("nwell", -gates.WELL_SIDE, frame.contact + gates.WELL_ABOVE_CONTACT,
-                   self.width + gates.WELL_SIDE, height + gates.WELL_OVER)
+        gates.fill(canvas, sizes, 0.0, self.width)
 
-        # jog band: the phi2 buses, then the gp and gn jogs
-        y = height + RAIL / 2 + 0.3
-        self.phi2db_y = (y, y + BUS)
-        self.phi2d_y = (y + BUS + 0.3, y + 2 * BUS + 0.3)
-        self.add_bus("phi2db", "met3", (0.0, self.phi2db_y[0], self.width, self.phi2db_y[1]))
+        # jog band: the gnb jogs, the phi2d bus, then the gp and gn jogs
+        self.gnb_jog = snap(height + RAIL / 2 + 0.3 + PAD / 2)
+        y = snap(self.gnb_jog + PAD / 2 + 0.3)
+        self.phi2d_y = (y, y + BUS)
         self.add_bus("phi2d", "met3", (0.0, self.phi2d_y[0], self.width, self.phi2d_y[1]))
         self.gp_jog = snap(self.phi2d_y[1] + 0.35 + PAD / 2)
         self.gn_jog = snap(self.gp_jog + PAD + 0.3)
@@ -268,34 +268,44 @@ class SideDrawer:
         square(canvas, "met2", x_gn, self.gn_jog, PAD)
         square(canvas, "met2", x_gp, self.gp_jog, PAD)
 
-        # the unit's gates
+        # the unit's gates, abutted
         x_gates = snap(x0 + GATES_X)
-        nor_box, nor = gates.draw(canvas, "nor2", sizes, x_gates, 0.0)
-        nand_box, nand = gates.draw(canvas, "nand2", sizes, nor_box[2], 0.0)
+        pins = {}
+        for name in UNIT_GATES:
+            box, pins[name] = gates.draw(canvas, name, sizes, x_gates, 0.0)
+            x_gates = box[2]
 
-        def centre(pins, net):
-            box = pins[net][1]
+        def centre(name, net):
+            box = pins[name][net][1]
             return snap((box[0] + box[2]) / 2), snap((box[1] + box[3]) / 2)
 
-        for jog, start, (px, py) in ((self.gn_jog, x_gn, centre(nor, "y")),
-                                      (self.gp_jog, x_gp, centre(nand, "y"))):
+        for jog, start, (px, py) in ((self.gn_jog, x_gn, centre("refn_driver", "y")),
+                                      (self.gp_jog, x_gp, centre("nand2", "y"))):
             canvas.box("met1", start - PAD / 2, jog - PAD / 2, px + PAD / 2, jog + PAD / 2)
             via1_at(canvas, start, jog)
             self._drop(px, jog, py)
             via1_at(canvas, px, jog)
-        for bus, (px, py) in ((self.phi2db_y, centre(nor, "b")), (self.phi2d_y, centre(nand, "b"))):
-            cy = (bus[0] + bus[1]) / 2
+
+        # gnb from the refn NAND2 to its driver, on the lowest jog, which the drops cross in met2
+        ends = (centre("refn_nand", "y"), centre("refn_driver", "a"))
+        canvas.box("met1", ends[0][0] - PAD / 2, self.gnb_jog - PAD / 2, ends[1][0] + PAD / 2, self.gnb_jog + PAD / 2)
+        for px, py in ends:
+            self._drop(px, self.gnb_jog, py)
+            via1_at(canvas, px, self.gnb_jog)
+        for name in ("nand2", "refn_nand"):
+            px, py = centre(name, "b")
+            cy = (self.phi2d_y[0] + self.phi2d_y[1]) / 2
             self._drop(px, cy, py)
             square(canvas, "met2", px, cy, CUT_PAD)
             via2_at(canvas, px, cy)
 
-        # the bit enters from below at both a pins
-        a_pins = [centre(nor, "a"), centre(nand, "a")]
-        for px, py in a_pins:
-            canvas.box("met2", px - WIRE / 2, -BAND / 2 - WIRE / 2, px + WIRE / 2, py)
+        # the bit and its inverse enter from below, on to their tracks in the band
+        bits = {"bit": centre("nand2", "a"), "bitb": centre("refn_nand", "a")}
+        for px, py in bits.values():
+            canvas.box("met2", px - WIRE / 2, 0.0, px + WIRE / 2, py)
             square(canvas, "met2", px, py, PAD)
             via1_at(canvas, px, py)
-        return {"a": [px for px, _ in a_pins], "tp": x_tp, "native": native}
+        return {"bit": bits["bit"][0], "bitb": bits["bitb"][0], "tp": x_tp, "native": native}
 
     def _drop(self, x, y_top, y_pin):
         canvas = self.canvas
@@ -391,6 +401,10 @@ class SideDrawer:
                 canvas.box("met2", x_via - WIRE / 2, vy, x_via + WIRE / 2, out_y[1])
 
 
+def vertical(canvas, x, y1, y2):
+    canvas.box("met2", x - WIRE / 2, min(y1, y2), x + WIRE / 2, max(y1, y2))
+
+
 def check_buses(buses, layer):
     """Buses of different nets on one layer must keep the layer's spacing."""
     space = R[f"{layer}_space"]
@@ -451,27 +465,42 @@ def draw_dac(canvas, sizing, x=0.0, y=0.0):
                                for kind, points in side.centres.items()}
         block.slices[name] = [snap(x + c * pitch) for c in side.units]
 
-    # bit inverters under the Cs columns, d[k] up to the p side, db[k] down to the n side
+    # Bit inverters under the Cs columns, each left of its units' bit pins. d[k] and db[k] go
+    # to both sides: d[k] on a met1 track in the middle of the band and db[k] on a met2 track
+    # beside the inverter row, so that neither's met2 crosses the other's.
+    offsets = gates.pad_offsets("inverter", sizes)
+    edges = {"p": (y_inverters + inverter_height, y_p, 1), "n": (y_inverters, y_n, -1)}
     for k, column in enumerate(side.units):
-        x_inverter = snap(x + column * pitch + GATES_X + 1.0)
-        box, pins = gates.draw(canvas, "inverter", sizes, x_inverter, y_inverters)
+        pins = side.pins[k]
+        x_inverter = snap(x + min(pins["bit"], pins["bitb"]) - BIT_CLEAR - offsets["y"])
+        box, inverter = gates.draw(canvas, "inverter", sizes, x_inverter, y_inverters)
         block.inverters.append(box)
-        a = pins["a"][1]
-        out = pins["y"][1]
-        a_x, a_y = snap((a[0] + a[2]) / 2), snap((a[1] + a[3]) / 2)
-        y_x, y_y = snap((out[0] + out[2]) / 2), snap((out[1] + out[3]) / 2)
-        branch_p = y_p - BAND / 2
-        branch_n = y_n + BAND / 2
-        for branch, (px, py), xs in ((branch_p, (a_x, a_y), side.pins[k]["a"]),
-                                      (branch_n, (y_x, y_y), side.pins[k]["a"])):
-            xs = [x + v for v in xs]
-            left, right = min(xs + [px]), max(xs + [px])
-            canvas.box("met2", left - WIRE / 2, branch - WIRE / 2, right + WIRE / 2, branch + WIRE / 2)
-            canvas.box("met2", px - WIRE / 2, min(branch, py), px + WIRE / 2, max(branch, py))
+        pads = {net: (snap((b[0] + b[2]) / 2), snap((b[1] + b[3]) / 2))
+                for net, (_, b) in inverter.items() if net in ("a", "y")}
+        for px, py in pads.values():
             square(canvas, "met2", px, py, PAD)
             via1_at(canvas, px, py)
-        canvas.label("met2_label", f"d[{k}]", a_x, branch_p)
-        canvas.box("met2_pin", a_x - WIRE / 2, branch_p - WIRE / 2, a_x + WIRE / 2, branch_p + WIRE / 2)
+        a_x, y_x = pads["a"][0], pads["y"][0]
+        for name, (inner, frame_edge, sign) in edges.items():
+            # the unit pin that takes d[k] is its bit on the p side and its inverse on the n side
+            d_pin, db_pin = (pins["bit"], pins["bitb"]) if name == "p" else (pins["bitb"], pins["bit"])
+            d_pin, db_pin = x + d_pin, x + db_pin
+            if not a_x + BIT_CLEAR <= y_x + 1e-9 <= min(d_pin, db_pin) - BIT_CLEAR + 2e-9:
+                raise ValueError(f"bit {k}: the inverter's pins do not lie left of the unit's bit pins")
+            middle = snap(inner + sign * BAND / 2)
+            near = snap(inner + sign * TRACK_NEAR)
+            vertical(canvas, a_x, pads["a"][1], middle)
+            vertical(canvas, d_pin, middle, frame_edge)
+            for px in (a_x, d_pin):
+                square(canvas, "met2", px, middle, PAD)
+                via1_at(canvas, px, middle)
+            canvas.box("met1", a_x - PAD / 2, middle - PAD / 2, d_pin + PAD / 2, middle + PAD / 2)
+            vertical(canvas, y_x, pads["y"][1], near)
+            vertical(canvas, db_pin, near, frame_edge)
+            canvas.box("met2", y_x - WIRE / 2, near - WIRE / 2, db_pin + WIRE / 2, near + WIRE / 2)
+        label_y = snap(edges["p"][0] + TRACK_NEAR)
+        canvas.label("met2_label", f"d[{k}]", a_x, label_y)
+        canvas.box("met2_pin", a_x - WIRE / 2, label_y - WIRE / 2, a_x + WIRE / 2, label_y + WIRE / 2)
 
     # rails of the inverter row, and the nwell over its PMOS half
     width = len(order) * pitch
@@ -541,7 +570,7 @@ def _label(canvas, block):
 def ports():
     """Nets of the block in the order of its test netlist."""
     bits = [f"d[{k}]" for k in range(integrator.BITS)]
-    return (["inp", "inn", "refp", "refn"] + bits + ["phi1d", "phi2d", "phi2db", "bpp", "bpn",
+    return (["inp", "inn", "refp", "refn"] + bits + ["phi1d", "phi2d", "bpp", "bpn",
                                                     "vgp", "vgn", "outp", "outn", "vdd", "vss"])
 
 

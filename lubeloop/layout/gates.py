@@ -1,4 +1,4 @@
-"""Layouts of the integrator's logic cells: inverter, nand2, nor2 and clock_inverter.
+"""Layouts of the integrator's logic cells: the bit inverter, the two NAND2s and the refn driver.
 
 Every cell has the same height, so that cells abut into rows. The vss rail (met1 over a p-tap)
 runs along the bottom edge and the vdd rail (met1 over an n-tap in the n-well) along the top
@@ -22,13 +22,13 @@ from .primitives import Canvas, cut_centres
 from .tech import RULES
 
 R = RULES
-CELLS = ("inverter", "nand2", "nor2", "clock_inverter")
-ROLES = {"inverter": ("inverter_n", "inverter_p"), "nand2": ("nand2_n", "nand2_p"),
-         "nor2": ("nor2_n", "nor2_p"), "clock_inverter": ("clock_n", "clock_p")}
+CELLS = ("inverter", "nand2", "refn_nand", "refn_driver")
+NANDS = ("nand2", "refn_nand")
+# (NMOS, PMOS) roles of each cell, and a NAND2's PMOS on its bit input after them
+ROLES = {name: (f"{name}_n", f"{name}_p") + ((f"{name}_hold",) if name in NANDS else ()) for name in CELLS}
 
-# checked again here because draw() also takes sizes that no file gave; a shorter pfet_01v8_lvt
-# has no model and fails Magic's poly.1b
-MODEL_LIMITS = {kind: KIND_LIMITS[kind] for kind in (integrator.NFET, integrator.PFET)}
+# checked again here because draw() also takes sizes that no file gave
+MODEL_LIMITS = {kind: KIND_LIMITS[kind] for kind in (integrator.LOGIC_N, integrator.LOGIC_P)}
 
 SITE = 0.46             # cell widths are whole sites, tap cuts sit at the site centres
 TAP_SITES = 4           # sites from one tap cut to the next
@@ -69,11 +69,17 @@ class Frame:
 class Half:
     kind: str           # "n" or "p"
     length: float
-    width: float
+    widths: list        # of each finger
     nets: list          # a net per source/drain column, None where it is not contacted
     gates: list         # the gate of each finger, finger k between columns k and k + 1
-    bottom: float = 0.0
-    top: float = 0.0
+
+    @property
+    def width(self):
+        return max(self.widths)
+
+    @property
+    def even(self):
+        return len(set(self.widths)) == 1
 
 
 def role_sizes(sizes):
@@ -90,7 +96,8 @@ def check_sizes(sizes):
             size = roles[role]
             kind = size["kind"]
             if kind not in MODEL_LIMITS:
-                raise SizingError(f"role {role} is {kind}, the gates are drawn in lvt devices")
+                raise SizingError(f"role {role} is {kind}, the gates are drawn in "
+                                  f"{' and '.join(MODEL_LIMITS)}")
             least_l, least_w = MODEL_LIMITS[kind]
             for key in ("l", "wf"):
                 if not on_grid(size[key]):
@@ -98,15 +105,19 @@ def check_sizes(sizes):
             if size["l"] < least_l - 1e-9 or size["wf"] < least_w - 1e-9:
                 raise SizingError(f"role {role}: {kind} has no model at l = {size['l']}, "
                                   f"wf = {size['wf']} um (least l {least_l}, least wf {least_w})")
-            if name in ("nand2", "nor2") and size["nf"] != 1:
+            if name in NANDS and size["nf"] != 1:
                 raise SizingError(f"role {role}: {name} is drawn with one finger a device, "
                                   f"not {size['nf']}")
+        if name in NANDS:
+            _, p_role, hold_role = ROLES[name]
+            if abs(roles[p_role]["l"] - roles[hold_role]["l"]) > 1e-9:
+                raise SizingError(f"roles {p_role} and {hold_role} share one diffusion and need one l")
 
 
 def frame(sizes):
     roles = role_sizes(sizes)
     widest_n = max(roles[ROLES[name][0]]["wf"] for name in CELLS)
-    widest_p = max(roles[ROLES[name][1]]["wf"] for name in CELLS)
+    widest_p = max(roles[role]["wf"] for name in CELLS for role in ROLES[name][1:])
     n_bottom = TAP / 2 + DIFF_TAP
     n_top = n_bottom + widest_n
     contact = n_top + CONTACT_ABOVE_N
@@ -122,19 +133,26 @@ def row_height(sizes):
 
 def halves(name, sizes):
     roles = role_sizes(sizes)
-    n, p = (roles[role] for role in ROLES[name])
-    if name == "nand2":
-        n_nets, p_nets, gates = ["y", None, "vss"], ["vdd", "y", "vdd"], ["a", "b"]
-        return (Half("n", n["l"], n["wf"], n_nets, gates), Half("p", p["l"], p["wf"], p_nets, gates))
-    if name == "nor2":
-        n_nets, p_nets, gates = ["vss", "y", "vss"], ["vdd", None, "y"], ["a", "b"]
-        return (Half("n", n["l"], n["wf"], n_nets, gates), Half("p", p["l"], p["wf"], p_nets, gates))
-    return (Half("n", n["l"], n["wf"], [("vss", "y")[k % 2] for k in range(n["nf"] + 1)], ["a"] * n["nf"]),
-            Half("p", p["l"], p["wf"], [("vdd", "y")[k % 2] for k in range(p["nf"] + 1)], ["a"] * p["nf"]))
+    n, p = (roles[role] for role in ROLES[name][:2])
+    if name in NANDS:
+        hold = roles[ROLES[name][2]]
+        gates = ["a", "b"]
+        return (Half("n", n["l"], [n["wf"]] * 2, ["y", None, "vss"], gates),
+                Half("p", p["l"], [hold["wf"], p["wf"]], ["vdd", "y", "vdd"], gates))
+    return (Half("n", n["l"], [n["wf"]] * n["nf"], [("vss", "y")[k % 2] for k in range(n["nf"] + 1)],
+                 ["a"] * n["nf"]),
+            Half("p", p["l"], [p["wf"]] * p["nf"], [("vdd", "y")[k % 2] for k in range(p["nf"] + 1)],
+                 ["a"] * p["nf"]))
 
 
 def pitch_of(parts):
-    return round(max(h.length for h in parts) + 2 * GATE_GAP + R["licon"], 3)
+    """Column pitch. Where two fingers of unequal width share a column, the wider one's
+    diffusion steps down beside the narrower one's poly, so the gates stand far enough apart
+    for the diffusion past a gate (poly.7) and its space to the other poly (poly.4)."""
+    pitch = max(h.length for h in parts) + 2 * GATE_GAP + R["licon"]
+    if not all(h.even for h in parts):
+        pitch = max(pitch, max(h.length for h in parts) + R["diff_overhang"] + R["poly_diff_space"])
+    return round(pitch, 3)
 
 
 def natural_width(parts):
@@ -176,6 +194,45 @@ class Pen:
         self.canvas.label("met1_label", net, *self.at((x1 + x2) / 2, (y1 + y2) / 2))
 
 
+def columns(name, sizes):
+    """x of each source and drain column from the cell's left edge."""
+    parts = halves(name, sizes)
+    first, natural = natural_width(parts)
+    first = round(first + round((cell_width(name, sizes) - natural) / 2 / 0.005) * 0.005, 3)
+    return [round(first + k * pitch_of(parts), 3) for k in range(max(len(h.nets) for h in parts))]
+
+
+def pad_offsets(name, sizes):
+    """{pin: x of its pad's centre from the cell's left edge} of the inputs and the output."""
+    output = columns(name, sizes)[1]
+    offsets = {"a": round(output - PAD_PITCH, 3), "y": output}
+    if name in NANDS:
+        offsets["b"] = round(output + PAD_PITCH, 3)
+    return offsets
+
+
+def bands(pen, width, f):
+    """Taps, implants, well and the poly contacts' npc band along a row, without cuts."""
+    enc = R["implant_enc"]
+    for centre, kind in ((0.0, "psdm"), (f.height, "nsdm")):
+        pen.box("tap", 0, centre - TAP / 2, width, centre + TAP / 2)
+        pen.box(kind, -enc, centre - TAP / 2 - enc, width + enc, centre + TAP / 2 + enc)
+        pen.box("li", 0, centre - STRAP / 2, width, centre + STRAP / 2)
+    implant_edge = f.contact + IMPLANT_ABOVE_CONTACT
+    pen.box("nsdm", 0, TAP / 2 + enc, width, implant_edge)
+    pen.box("psdm", 0, implant_edge, width, f.height - TAP / 2 - enc)
+    pen.box("nwell", -WELL_SIDE, f.contact + WELL_ABOVE_CONTACT, width + WELL_SIDE, f.height + WELL_OVER)
+    npc = R["licon"] / 2 + R["npc_enc"]
+    pen.box("npc", 0, f.contact - npc, width, f.contact + npc)
+
+
+def fill(canvas, sizes, x1, x2, y=0.0, mirror=False):
+    """The bands of a row from x1 to x2, so that a gap between cells keeps them whole (an
+    implant gap under its 0.38 um spacing would be an error)."""
+    f = frame(sizes)
+    bands(Pen(canvas, x1, y, f.height, mirror), round(x2 - x1, 3), f)
+
+
 def draw(canvas, name, sizes, x=0.0, y=0.0, mirror=False, labels=False):
     """Draw one cell into a canvas with its box's lower left corner at (x, y).
 
@@ -188,44 +245,56 @@ def draw(canvas, name, sizes, x=0.0, y=0.0, mirror=False, labels=False):
     f = frame(sizes)
     parts = halves(name, sizes)
     width = cell_width(name, sizes)
-    first, natural = natural_width(parts)
-    pitch = pitch_of(parts)
-    first = round(first + round((width - natural) / 2 / 0.005) * 0.005, 3)
-    column = [round(first + k * pitch, 3) for k in range(max(len(h.nets) for h in parts))]
+    column = columns(name, sizes)
     pen = Pen(canvas, x, y, f.height, mirror)
     pins = {}
 
     # rails, taps and the bands that run the full width
-    enc = R["implant_enc"]
-    for net, centre, kind in (("vss", 0.0, "psdm"), ("vdd", f.height, "nsdm")):
+    bands(pen, width, f)
+    for net, centre in (("vss", 0.0), ("vdd", f.height)):
         pen.box("met1", 0, centre - RAIL / 2, width, centre + RAIL / 2)
-        pen.box("tap", 0, centre - TAP / 2, width, centre + TAP / 2)
-        pen.box(kind, -enc, centre - TAP / 2 - enc, width + enc, centre + TAP / 2 + enc)
-        pen.box("li", 0, centre - STRAP / 2, width, centre + STRAP / 2)
         # a cut every fourth site: the RC extraction keeps every cut as a resistor
         for site in range(0, int(round(width / SITE)), TAP_SITES):
             cx = round((site + 0.5) * SITE, 3)
             pen.square("licon", cx, centre, R["licon"])
             pen.square("mcon", cx, centre, R["mcon"])
         pins[net] = ("met1", pen.place(0, centre - RAIL / 2, width, centre + RAIL / 2))
-    implant_edge = f.contact + IMPLANT_ABOVE_CONTACT
-    pen.box("nsdm", 0, TAP / 2 + enc, width, implant_edge)
-    pen.box("psdm", 0, implant_edge, width, f.height - TAP / 2 - enc)
-    pen.box("nwell", -WELL_SIDE, f.contact + WELL_ABOVE_CONTACT, width + WELL_SIDE, f.height + WELL_OVER)
-    pen.box("lvtn", 0, f.n_bottom - R["lvtn_enc"], width, f.p_top + R["lvtn_enc"])
-    npc = R["licon"] / 2 + R["npc_enc"]
-    pen.box("npc", 0, f.contact - npc, width, f.contact + npc)
 
-    # diffusions and their contacted columns
+    def span(half, width):
+        bottom = f.n_bottom if half.kind == "n" else round(f.p_top - width, 3)
+        return bottom, round(bottom + width, 3)
+
+    def gate_centre(k):
+        return round((column[k] + column[k + 1]) / 2, 3)
+
+    # Diffusions, a box a finger. Beside a narrower finger a wider one's box stops at the
+    # overhang past its own gate, and the narrower one's box runs on into it.
     cuts, straps = {}, {}
+    reach = R["licon"] / 2 + R["li_enc"]
     for half in parts:
-        bottom = f.n_bottom if half.kind == "n" else round(f.p_top - half.width, 3)
-        top = round(bottom + half.width, 3)
-        last = column[len(half.nets) - 1]
-        pen.box("diff", column[0] - END, bottom, last + END, top)
-        rows = cut_centres(bottom, top, R["licon"], R["licon_pitch"], R["licon_diff_enc"])
-        reach = R["licon"] / 2 + R["li_enc"]
+        count = len(half.widths)
+        for k, finger in enumerate(half.widths):
+            bottom, top = span(half, finger)
+            centre = gate_centre(k)
+            if k == 0:
+                left = column[0] - END
+            elif half.widths[k - 1] >= finger:
+                left = column[k]
+            else:
+                left = centre - half.length / 2 - R["diff_overhang"]
+            if k == count - 1:
+                right = column[k + 1] + END
+            elif half.widths[k + 1] >= finger:
+                right = column[k + 1]
+            else:
+                right = centre + half.length / 2 + R["diff_overhang"]
+            pen.box("diff", left, bottom, right, top)
+
+        # a column's cuts stay inside the narrower of the fingers beside it
         for k, net in enumerate(half.nets):
+            narrow = min(half.widths[j] for j in (k - 1, k) if 0 <= j < count)
+            rows = cut_centres(*span(half, narrow), R["licon"], R["licon_pitch"], R["licon_diff_enc"])
+            cuts[(half.kind, k)] = rows
             if net is None:
                 continue
             for cy in rows:
@@ -236,27 +305,24 @@ def draw(canvas, name, sizes, x=0.0, y=0.0, mirror=False, labels=False):
             if net == "vdd":
                 high = f.height
             straps[(half.kind, k)] = [low, high]
-        cuts[half.kind] = rows
-        half.bottom, half.top = bottom, top
 
     # gates, each finger joined to the pad line in poly
     bar = R["licon"] / 2 + 0.05
     for half in parts:
-        for k in range(len(half.gates)):
-            centre = round((column[k] + column[k + 1]) / 2, 3)
-            pen.box("poly", centre - half.length / 2, half.bottom - ENDCAP,
-                    centre + half.length / 2, half.top + ENDCAP)
+        for k, finger in enumerate(half.widths):
+            bottom, top = span(half, finger)
+            centre = gate_centre(k)
+            pen.box("poly", centre - half.length / 2, bottom - ENDCAP, centre + half.length / 2, top + ENDCAP)
             # at the finger's own length through the pad line, which leaves no notch by a pad
             if half.kind == "n":
-                pen.box("poly", centre - half.length / 2, half.top, centre + half.length / 2, f.contact + bar)
+                pen.box("poly", centre - half.length / 2, top, centre + half.length / 2, f.contact + bar)
             else:
-                pen.box("poly", centre - half.length / 2, f.contact - bar,
-                        centre + half.length / 2, half.bottom)
+                pen.box("poly", centre - half.length / 2, f.contact - bar, centre + half.length / 2, bottom)
 
     # input pads: a left of the output column, b right of it
-    output = column[1]
-    inputs = ["a"] if name in ("inverter", "clock_inverter") else ["a", "b"]
-    pad_x = {"a": round(output - PAD_PITCH, 3), "b": round(output + PAD_PITCH, 3)}
+    pad_x = pad_offsets(name, sizes)
+    output = pad_x["y"]
+    inputs = ["a", "b"] if name in NANDS else ["a"]
     poly_reach = R["licon"] / 2 + R["licon_poly_enc"]
     li_reach = R["licon"] / 2 + R["li_enc"]
     for net in inputs:
@@ -266,19 +332,19 @@ def draw(canvas, name, sizes, x=0.0, y=0.0, mirror=False, labels=False):
         pen.box("li", cx - li_reach, f.contact - R["licon"] / 2, cx + li_reach, f.contact + R["licon"] / 2)
     if len(inputs) == 1:
         last_gate = max(len(h.gates) for h in parts) - 1
-        right = (column[last_gate] + column[last_gate + 1]) / 2 + 0.075
+        right = gate_centre(last_gate) + 0.075
         pen.box("poly", pad_x["a"], f.contact - bar, right, f.contact + bar)
+    else:
+        # each pad on to its own finger, which stands nearer the output column than the pad
+        pen.box("poly", pad_x["a"], f.contact - bar, gate_centre(0), f.contact + bar)
+        pen.box("poly", gate_centre(1), f.contact - bar, pad_x["b"], f.contact + bar)
 
     # output wiring
-    if name == "nand2":
+    if name in NANDS:
         # the PMOS drain column runs down into the NMOS stack and turns to its end column there
-        level = cuts["n"][-1]
+        level = cuts[("n", 0)][-1]
         straps[("p", 1)][0] = level - li_reach
         pen.box("li", column[0] - STRAP / 2, level - STRAP / 2, column[1] + STRAP / 2, level + STRAP / 2)
-    elif name == "nor2":
-        level = cuts["p"][0]
-        straps[("n", 1)][1] = level + li_reach
-        pen.box("li", column[1] - STRAP / 2, level - STRAP / 2, column[2] + STRAP / 2, level + STRAP / 2)
     else:
         # drain columns that both halves have run straight through; all of them are joined by a
         # met1 bar over the longer half, which crosses its source straps without a contact
@@ -288,7 +354,7 @@ def draw(canvas, name, sizes, x=0.0, y=0.0, mirror=False, labels=False):
         longer = max(parts, key=lambda h: (len(h.nets), h.kind == "p"))
         drains = list(range(1, len(longer.nets), 2))
         if len(drains) > 1:
-            level = cuts["n"][-1] if longer.kind == "n" else cuts["p"][0]
+            level = cuts[("n", 1)][-1] if longer.kind == "n" else cuts[("p", 1)][0]
             m1 = R["mcon"] / 2 + R["met1_mcon_enc"]
             pen.box("met1", column[1] - m1, level - m1, column[drains[-1]] + m1, level + m1)
             for k in drains:
@@ -327,7 +393,7 @@ def draw_row(canvas, names, sizes, x=0.0, y=0.0, mirror=False, labels=None):
     return placed
 
 
-ROW = ("inverter", "nand2", "nor2", "nand2", "inverter")
+ROW = ("inverter", "nand2", "refn_nand", "refn_driver", "inverter")
 
 
 def draw_test_row(canvas, sizes):

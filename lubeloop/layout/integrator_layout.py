@@ -3,7 +3,7 @@
 The DAC block (both capacitor arrays with their slices) lies on the left, the OTA cell on the
 right. Between them a routing channel of vertical met3 tracks joins every net that leaves the
 block, and a column right of the channel holds the bottom-plate switches of each side next to
-the array they serve, the switched-capacitor CMFB and the clock inverter. Wires into the OTA run
+the array they serve and the switched-capacitor CMFB. Wires into the OTA run
 in met4, where the OTA has none: each lands on one of the OTA's met1 tracks through a via stack,
 or on its met3 channel tracks for the bias and supply nets.
 """
@@ -16,7 +16,7 @@ import klayout.db as kdb
 
 from .. import integrator
 from ..integrator_sizing import read_sizing
-from . import dac, gates, mim, native
+from . import dac, mim, native
 from . import ota_layout
 from .primitives import Bus, Canvas, Finger, route_channel, via1_at, via2_at, via3_at
 from .tech import RULES, snap
@@ -169,25 +169,6 @@ def draw_cmfb(canvas, channel, sizes, side, x, y, upward):
     return rows, units
 
 
-def draw_clock(canvas, channel, sizes, x, y):
-    box, pins = gates.draw(canvas, "clock_inverter", sizes, x, y)
-    for pin, net in (("a", "phi2d"), ("vdd", "vdd"), ("vss", "vss")):
-        layer, (x1, y1, x2, y2) = pins[pin]
-        px = x1 + 0.3 if pin in ("vdd", "vss") else (x1 + x2) / 2
-        py = (y1 + y2) / 2
-        via1_at(canvas, px, py)
-        channel.attach(canvas, net, "met2", px, py, 0.32)
-
-    # the output leaves over the top of the cell, clear of the input's wire and the vdd rail
-    _, (x1, y1, x2, y2) = pins["y"]
-    px, py = (x1 + x2) / 2, (y1 + y2) / 2
-    via1_at(canvas, px, py)
-    above = box[3] + 0.9
-    wire(canvas, "met2", [(px, py), (px, above)], 0.32)
-    channel.attach(canvas, "phi2db", "met2", px, above, 0.32)
-    return box
-
-
 def enter_ota(canvas, channel, net):
     """The met4 wire of a net from its channel track into the OTA, and its landing."""
     x, y, metal = OTA_ENTRY[net]
@@ -213,7 +194,7 @@ def enter_ota(canvas, channel, net):
 # Inside, the supply tracks lie between the outputs and the virtual grounds, and no clock track
 # runs beside a virtual ground or a shared plate.
 CHANNEL_NETS = ["inp", "inn", "refp", "refn", "phi1d",
-                "phi2d", "phi2db", "outp", "outn", "vdd", "vss", "vgp", "bpp", "bpn", "vgn",
+                "phi2d", "outp", "outn", "vdd", "vss", "vgp", "bpp", "bpn", "vgn",
                 "vcmi", "phi1", "phi2", "cxp", "cyp", "cmc", "vcm", "cmb", "cxn", "cyn"]
 PORTS_ON_CHANNEL = ["inp", "inn", "refp", "refn", "phi1d", "vss", "vdd", "phi2d", "outp", "outn",
                     "vcmi", "phi1", "phi2", "vcm"]
@@ -317,7 +298,7 @@ def build(sizing_path):
         top.label("met3_label", net, x, y)
 
     # the column: the bottom-plate switches of each side level with its array, the CMFB of
-    # each side inside them, the clock inverter in the middle
+    # each side inside them
     top_y = block.bbox[3]
     bottom_y = block.bbox[1]
     taken = []
@@ -327,7 +308,6 @@ def build(sizing_path):
                         snap(top_y - 10.0), 1)
     channel = place(top, channel, taken, lambda c, ch, y: draw_cmfb(c, ch, sizes, "p", column_x, y, True),
                     36.5, 1)
-    channel = place(top, channel, taken, lambda c, ch, y: draw_clock(c, ch, sizes, column_x, y), 26.2, 0)
     channel = place(top, channel, taken, lambda c, ch, y: draw_cmfb(c, ch, sizes, "n", column_x, y, False),
                     0.0, -1)
     for role in ("vg", "vcmi"):
@@ -340,14 +320,13 @@ def build(sizing_path):
 
 
 def column_width(sizes):
-    """Width of the widest item of the column: a switch row, a CMFB row or unit, or the clock."""
+    """Width of the widest item of the column: a switch row or a CMFB row or unit."""
     roles = sizes["role"]
     switch = max(native.island_width(roles[r]["l"], roles[r]["wf"], [None] * roles[r]["nf"])
                  for r in ("vcmi", "vg"))
     cmfb = native.island_width(roles["cmfb_vcm"]["l"], roles["cmfb_vcm"]["wf"], [None, None])
     unit = mim.MET3_CLEAR + mim.plate_size(sizes["unit"]["w"])[0]
-    clock = gates.cell_width("clock_inverter", sizes)
-    return snap(max(switch, cmfb, unit, clock) + 0.5)
+    return snap(max(switch, cmfb, unit) + 0.5)
 
 
 def main(argv=None):

@@ -52,6 +52,8 @@ RULES = {
     "licon_diff_enc": 0.06,       # licon.5c, taken on every side
     "licon_poly_enc": 0.08,       # licon.8a along the finger
     "gate_contact_gap": 0.30,     # diff edge to poly licon, over licon.14 and licon.9
+    "diff_overhang": 0.25,        # poly.7, diff past a gate
+    "poly_diff_space": 0.075,     # poly.4
     "npc_enc": 0.10,
     "li_width": 0.17,
     "li_space": 0.17,

@@ -65,11 +65,10 @@ def test_every_figure_was_read(values):
     assert not bad, f"not finite: {', '.join(bad)}"
 
 
-@pytest.mark.xfail(reason="extracted at tt 27 C in the sign-off run: four of the seven steps fall more "
-                          "than 5 % short (170.4 against 180, 54.9, 55.8 and 55.1 against 60 mV), while "
-                          "the schematic stays within 2 %; another extraction of the same layout read all "
-                          "seven within 5 %, and the settle bench finds every step still moving when phi2 "
-                          "falls (doc/integrator.md)")
+@pytest.mark.xfail(reason="extracted at tt 27 C in the sign-off run: steps 4 and 7 fall 5.1 % short "
+                          "(56.9 against 60 mV) and the others lie within 5 % (172.6 against 180), while "
+                          "the schematic stays within 2 %; the settle bench finds every step still moving "
+                          "when phi2 falls (doc/integrator.md)")
 def test_steps_match_the_charge_of_cs_and_ci(values):
     array = read_sizing(SIZING)["array"]
     hand = [step * 10 / array["ci_units"] for step in HAND_MV_AT_10_UNITS]
@@ -82,9 +81,9 @@ def test_steps_match_the_charge_of_cs_and_ci(values):
 
 
 # The CMFB refers Csc to cmb, so the outputs settle where the OTA balances (vcm + cmc - cmb).
-@pytest.mark.xfail(reason="the outputs settle 43 mV under vcm (0.557 V at the last read, extracted at tt "
-                          "27 C; 0.561 V on the schematic), because the OTA's sink halves carry 99.5 uA at "
-                          "cmc = cmb where the folded branch leaves 81 uA, so cmc balances under cmb")
+@pytest.mark.xfail(reason="the outputs settle 47 mV under vcm (0.553 V at the last read, extracted at tt "
+                          "27 C), because the CMFB settles at vcm + cmc - cmb and the OTA's sink halves "
+                          "carry more than the folded branch leaves at cmc = cmb, so cmc balances under cmb")
 def test_common_mode_stays_at_vcm(values):
     misses = first_transient.cm_misses(values)
     assert not misses, "; ".join(misses)

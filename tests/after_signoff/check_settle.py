@@ -33,7 +33,7 @@ def test_both_benches_were_read(values):
 # gives the integrator's own switches (0.2 ns with Cs) and the same loads, so the two figures
 # should agree to within their rounding of the network; a factor of 1.5 either way still tells a
 # missing part of the network or a read at the wrong edge.
-@pytest.mark.xfail(reason="extracted at ss 125 C in the sign-off run: the integrator leaves 6.3 % of "
+@pytest.mark.xfail(reason="extracted at ss 125 C in the sign-off run: the integrator leaves 6.1 % of "
                           "the step where the OTA in its ideal-switch network leaves 0.30 %, so the "
                           "integrator's own switches, wiring or clocking cost the rest (doc/integrator.md)")
 def test_integrator_settles_like_its_ota(values):

@@ -44,11 +44,11 @@ def test_hand_figure_is_made(hand):
     assert all(part.wiring > 0 and part.devices > 0 for part in hand.parts)
 
 
-# On the extraction of the current layout the gates charge 2174 fF a period from vdd, 167 uA of
-# the 650 uA by hand. Halving that part moves the total by 83 uA (12.8 %) and doubling it by
-# 167 uA (26 %), so 10 % of the total catches a factor of 2 either way. The sum leaves out the
-# gates' crowbar current and the NOR2 middle nodes. On the schematic, with no wiring, the same sum
-# gives 596 uA and the bench 626.7 uA (5.1 % more), and 10 % leaves room for that part.
+# On the extraction with the standard-threshold gates the gates charge 1521 fF a period from vdd
+# at ss 125 C (501 fF of it wiring), 116.8 uA of the 600.0 uA by hand. Halving that part moves the
+# total by 58.4 uA (9.7 %) and doubling it by 116.8 uA (19.5 %), so 8 % of the total catches a
+# factor of 2 either way. The sum leaves out the gates' crowbar current; the bench read 607.3 uA,
+# 1.2 % over it.
 def test_tolerance_catches_a_factor_of_two(hand):
     assert supply_hand.TOLERANCE * hand.total < hand.switching / 2
 

@@ -1,0 +1,2 @@
+[unit]
+kind = "cap_mim_m3_1"

@@ -14,11 +14,11 @@ lubeloop ntf --order 3 --osr 16 --bits 5
 
 The behavioural loop (`lubeloop/loop.py`) runs either structure in numpy with 40 capacitor-mismatch runs as rows of one array, a 31-unit DAC with data-weighted averaging and a model of the first integrator (gain, saturation, settling, slewing, charge transfer and noise). `lubeloop loop` prints the worst SNDR of the design case at both test tones. `make requirements` derives from it what the first integrator must achieve (Cs/Ci, Cs from the noise row, and the DC gain, settling error, range and slew rate the loop needs) and writes `design/requirements.toml`, which the sizing reads. `make robustness` reruns the paper's comparison of the two structures under coefficient errors, and `make loop-benchmark` times the loop. `doc/loop.md` and `doc/robustness.md` give the results.
 
-The devices are modelled by gm/ID tables of nfet_01v8_lvt, pfet_01v8_lvt and nfet_03v3_nvt at every corner and temperature, swept in ngspice with body effect and noise (`make gmid-table`, `tables/README.md`). The corner check, `python3 -m lubeloop.corners design/ota.toml`, predicts from them every row the OTA must hold in the integrator at the nine points and names the reason of each failure (`doc/ota.md`).
+The devices are modelled by gm/ID tables of nfet_01v8_lvt, pfet_01v8_lvt and nfet_03v3_nvt, and of the gates' nfet_01v8 and pfet_01v8, at every corner and temperature, swept in ngspice with body effect and noise (`make gmid-table`, `tables/README.md`). The corner check, `python3 -m lubeloop.corners design/ota.toml`, predicts from them every row the OTA must hold in the integrator at the nine points and names the reason of each failure (`doc/ota.md`).
 
 The first cell we build is the OTA (cell `ota`), a fully differential folded cascode with a common-mode control port for the switched-capacitor common-mode feedback of the integrator. Its input-pair polarity is picked from the tables at all nine corner and temperature points (`make polarity`). The joint sizer, `python3 -m lubeloop.ota_sizer` (`make design`), searches the currents, lengths, current densities, bias headroom and output common mode together on the tables and accepts a point only on ngspice runs of the sized schematic with the kit's junctions and a parasitic model (`make accept`); `doc/ota.md` gives the search and its result. The build reads the committed `design/ota.toml` and never reruns the sizer.
 
-The integrator (cell `integrator`) places the OTA in the 31-unit capacitive DAC of each side with its switches, gates and switched-capacitor common-mode feedback. `python3 -m lubeloop.integrator_sizer` (`make integrator-design`, checked by `make integrator-check`) sizes its capacitors, switches and gates from the requirements, the OTA's sizing and the tables and writes `design/integrator.toml`; `lubeloop.integrator_xschem` draws its schematics and symbols, and `lubeloop.layout.integrator_layout` its layout. `doc/integrator.md` describes the cell, its sizing, its layout and its first transient.
+The integrator (cell `integrator`) places the OTA in the 31-unit capacitive DAC of each side with its switches, gates and switched-capacitor common-mode feedback. `python3 -m lubeloop.integrator_sizer` (`make integrator-design`, checked by `make integrator-check`) sizes its capacitors, switches and gates from the requirements, the OTA's sizing and the tables and writes `design/integrator.toml`; `lubeloop.integrator_xschem` draws its schematics and symbols, and `lubeloop.layout.integrator_layout` its layout. Its logic gates use the kit's standard-threshold devices. `python3 -m lubeloop.held` (`make integrator-held`) holds the schematic's clocks in each phase at every point, meters the OTA at its vdd pin and writes the gates' leakage and the OTA's current to `design/integrator_held.txt`, and `python3 -m lubeloop.supply_count` (`make integrator-supply`) adds the sizer's switching charge into the supply count of `design/integrator_supply.txt`. Every integrator bench starts from the integrator's own balance, which it solves inside its run (`lubeloop/balance.py`). `doc/integrator.md` describes the cell, its sizing, its layout, its supply current and its first transient.
 
 ## Tools
 
@@ -57,7 +57,7 @@ The unit tests alone:
 python3 -m venv .venv && .venv/bin/pip install -e '.[test]' && .venv/bin/python -m pytest -q
 ```
 
-Before the sign-off, `.ci/run` also checks that `design/requirements.toml` is what the loop gives (`make requirements-check`), and prints the robustness study and the loop benchmark. After the sign-off it checks that `design/ota_extracted.toml`, the committed summary of the OTA's extraction that the sizer's parasitic model is tested against, is what the run extracted (`make extraction-check`), and it compares the first transient of the extracted integrator with the charge of Cs and Ci (`tests/after_signoff/check_first_transient.py`, which the plain pytest run does not collect). `.ci/run` writes the sign-off output to `build/signoff.out` and prints `signoff/pending` after it. It fails when pytest runs no test, when a tool is missing from PATH, or when the last line of the sign-off is neither `SIGNOFF PASS` nor `SIGNOFF OPEN`. Sign-off runs on two cores by default (`JOBS=4 bash .ci/run` changes that).
+Before the sign-off, `.ci/run` also checks that `design/requirements.toml` is what the loop gives (`make requirements-check`), and prints the robustness study and the loop benchmark. After the sign-off it checks that `design/ota_extracted.toml`, the committed summary of the OTA's extraction that the sizer's parasitic model is tested against, is what the run extracted (`make extraction-check`), and it compares the first transient of the extracted integrator with the charge of Cs and Ci (`tests/after_signoff/check_first_transient.py`, which the plain pytest run does not collect). It then runs the settle and supply checks against their second methods and compares the supply count with the schematic supply bench at ff 125 C and tt 27 C (`tests/after_signoff/check_supply_count.py`, within 5 %). `.ci/run` writes the sign-off output to `build/signoff.out` and prints `signoff/pending` after it. It fails when pytest runs no test, when a tool is missing from PATH, or when the last line of the sign-off is neither `SIGNOFF PASS` nor `SIGNOFF OPEN`. Sign-off runs on two cores by default (`JOBS=4 bash .ci/run` changes that).
 
 ## Locked limits
 

@@ -71,13 +71,21 @@ The first bench of the integrator cell itself is a check of function, not of a s
 
 `lubeloop/first_transient.py` (through `benches/integrator_first_post.py`) reads the differential output and the common mode at fixed times: just before the first phi2 rises and at every falling edge of phi2. It prints each cycle's step (`step1_mv` to `step7_mv`), the largest distance of the common mode from vcm over the reads (`cm_error_mv`) and the common mode at the last read (`cm_last_v`). A missing or garbled record, one that ends before the last read, or samples more than 50 ps apart around a read fail the run. `tests/after_signoff/check_first_transient.py`, which `.ci/run` runs after the sign-off, compares each step of the extracted run with the hand value (Cu/Ci)[31 (inp - inn) - (2n - 31)(refp - refn)], which with Ci of 10 units is -60, +180, -180, +60, +60, -60 and +60 mV, within 5 %, and the common mode with vcm within 10 mV. The 10 mV is the least headroom (VDS - VDSAT) left at the swing edges in `design/ota_accept.txt`.
 
-The control node cmc, the virtual grounds and the CMFB capacitors have no DC path, so the run starts from initial conditions (outputs at vcm, virtual grounds at vcmi, cmc at 0.591 V) without uic; the operating point then solves every RC piece of those nets too. The deck selects the KLU solver: on the RC extraction (about 26000 resistors, most of them on the rails) one period took over ten minutes with ngspice's default Sparse 1.3 and about one minute with KLU.
+The control node cmc, the virtual grounds and the CMFB capacitors have no DC path, so the run starts from initial conditions without uic, taken from the integrator's own balance (below); the operating point then solves every RC piece of those nets too. The deck selects the KLU solver: on the RC extraction (about 26000 resistors, most of them on the rails) one period took over ten minutes with ngspice's default Sparse 1.3 and about one minute with KLU.
+
+## The integrator's balance (`lubeloop/balance.py`)
+
+The switched-capacitor CMFB has no DC operating point: cmc, the virtual grounds and the CMFB capacitors hang on capacitors and gates alone. In the steady state it settles where out_cm = vcm + cmc - cmb, and the OTA balances with cmc 40 to 54 mV under cmb, so the outputs sit that far under vcm, and further at some points. A start from a fixed level, as the first benches used (cmc at 0.591 V, the outputs at vcm, both found on the schematic at tt 27 C), is then tens of mV off at the other points, and at ff 125 C it held the settle bench's output common mode near 0.4 V.
+
+Every integrator bench (first transient, settle and supply) therefore finds its start inside its own run, from the netlist under test. The deck carries three behavioural current sources from the top level onto the integrator's labelled inner nets: one forces cmc = cmb + out_cm - vcm, which is the CMFB's own DC relation, and two hold vgp and vgn at vcmi. Their strength is the parameter `standin`. The control block first solves an operating point with `standin = 1` and writes out_cm, cmc, cmb and vcm to `balance.txt`, then sets the parameters `out0` and `cmc0` of the `.ic` line to that balance with `alterparam`, sets `standin = 0` and resets the circuit, so the transients run without the stand-ins. A faulted copy, such as the half-width tail whose outputs balance near 0.68 V, finds its own start the same way. The operating point costs about 2 s on the schematic.
+
+The post script of each bench reads `balance.txt` and fails the run when it is missing or garbled, or when the stand-in missed out_cm = vcm + cmc - cmb by more than 2 mV, and prints the balance (`balance_v`, `cmc_balance_v`). `tests/test_balance.py` checks that every integrator deck carries the same balance lines in one block before its first transient.
 
 ## Settle of the integrator (`benches/settle.sp`)
 
-The settle bench takes the extracted integrator across its whole output range in one phase 2 and reads how much of the step is left where phi2 falls. The levels, loads and port timing are those of the first transient (0.15 pF on each output, refp and refn at 0.9 and 0.3 V, phi1 falling 2 ns before phi2 rises). The run starts from initial conditions with outp - outn at -0.3 V, samples an input of +0.6/31 V differential in one phase 1, and then switches code 11 onto the DAC, which by charge takes the output to +0.3 V: (Cu/Ci)[31 (inp - inn) - (31 - 2n)(refp - refn)] = 0.1 (0.6 + 9 x 0.6) = 0.6 V. The second run of the same deck (`alterparam dir = -1` and `reset`) starts at +0.3 V with the opposite input and code 20 and steps back. The bits sit on DC sources, so they are stable long before phi2 rises.
+The settle bench takes the extracted integrator across its whole output range in one phase 2 and reads how much of the step is left where phi2 falls. The levels, loads and port timing are those of the first transient (0.15 pF on each output, refp and refn at 0.9 and 0.3 V, phi1 falling 2 ns before phi2 rises). The run starts from the balance with outp - outn at -0.3 V, samples an input of +0.6/31 V differential in one phase 1, and then switches code 11 onto the DAC, which by charge takes the output to +0.3 V: (Cu/Ci)[31 (inp - inn) - (31 - 2n)(refp - refn)] = 0.1 (0.6 + 9 x 0.6) = 0.6 V. The second run of the same deck (`alterparam dir = -1` and `reset`) starts at +0.3 V with the opposite input and code 20 and steps back. The bits sit on DC sources, so they are stable long before phi2 rises.
 
-phi2 does not fall in this deck. It stays high for a 60 ns hold after the time where it would fall (15.375 ns), and the value at the end of the hold is the settled value, as in the OTA's step deck. `lubeloop/settle_bench.py` reads, for each direction, the error at 15.375 ns in % of the step (from just before phi2 rises to the end of the hold) and the largest error over the 0.5 ns before it, and prints the worse direction as `error_pct` and `envelope_pct`, then each direction's figures. A run fails when the output still moves by 0.01 % of the step over the last 10 ns of the hold, when phi2 is high before 7.76 ns or falls during the hold, when the deck's read time or phi2 edge differ from the port timing, and when a record is missing, garbled or cut short.
+phi2 does not fall in this deck. It stays high for a 60 ns hold after the time where it would fall (15.375 ns), and the value at the end of the hold is the settled value, as in the OTA's step deck. `lubeloop/settle_bench.py` reads, for each direction, the error at 15.375 ns in % of the step (from just before phi2 rises to the end of the hold) and the largest error over the 0.5 ns before it, and prints the worse direction as `error_pct` and `envelope_pct`, then each direction's figures. The bench is held, so the output common mode at the read must lie within 20 mV of the balance the run started from, or the step was measured at another operating point of the OTA (design review H6 and J1). The post script prints that distance, worse direction, as `cm_offset_mv`, which the binding row `settling_cm_offset` holds to 20 mV, and each direction's signed figure. A run fails when the output still moves by 0.01 % of the step over the last 10 ns of the hold, when phi2 is high before 7.76 ns or falls during the hold, when the deck's read time or phi2 edge differ from the port timing, and when a record is missing, garbled or cut short.
 
 The deck runs with Gear integration, KLU and a 200 ps ceiling on the timestep. The ceiling sets the cost of the hold: on the extraction at ss 125 C one direction took 141 s with 20 ps and 32 s with 200 ps, and read 6.2936 % and 6.2907 % (50 ps and 100 ps read 6.2908 % and 6.3026 %). The read is interpolated between samples at most 200 ps apart. The 60 ns hold comes from the same point: the down step overshoots and creeps back by about 0.2 mV with a time constant near 13 ns, which still moved 0.013 % of the step over the last 10 ns of a 40 ns hold and 0.004 % over those of a 60 ns hold.
 
@@ -92,7 +100,13 @@ Every counted source carries a charge meter: a current-controlled current source
 | idd_ua | charge from vdd over periods 3 to 6, divided by their length (the first two periods hold the start from the initial conditions) |
 | input_ua | charge that phi1, phi1d, phi2, phi2d and d[30:0] deliver in the 1 ns after each of their rising edges in the same periods, over the same length |
 
-An ideal source takes a gate's charge back when the gate falls, so the average current of a clock input reads near zero while a real driver spends C V f on it (design review G6). `input_ua` is that cost, which the modulator's clock generator and quantizer pay outside the block. A record that is missing, garbled, short of a column or of the counted periods, or with samples more than 200 ps apart, fails the run.
+An ideal source takes a gate's charge back when the gate falls, so the average current of a clock input reads near zero while a real driver spends C V f on it (design review G6). `input_ua` is that cost, which the modulator's clock generator and quantizer pay outside the block. A record that is missing, garbled, short of a column or of the counted periods, or with samples more than 200 ps apart, fails the run. The run starts from the balance (outputs at out_cm, cmc at its balance level), and the post script prints the output common mode where phi2 falls in the last period less that balance (`cm_end_offset_mv`) and how far that read moves from the second period to the last (`cm_drift_mv`). A clocked run has no held read, so those figures judge nothing. Each meter also has 1 GOhm to ground, because the balance's operating point ignores `.ic` and a meter node would float; over the 94 ns run that leaks under 1e-5 of the charge.
+
+## Held-clock runs of the integrator (`python3 -m lubeloop.held`)
+
+The held runs give the two static parts of the supply current on the schematic: the OTA's and the gates' leakage. `lubeloop/held.py` copies the xschem netlist, moves the OTA instance's vdd pin onto a 0 V source inside the integrator, holds the clocks in phase 1 (phi1 and phi1d high) or phase 2 (phi2 and phi2d high) with code 16 on the bits, and solves an operating point with the balance's stand-ins. The leakage is the current from vdd less the OTA's and the 10 uA reference. The two phases are weighted by the time phi2d is high, 7.7125 ns of the 15.625 ns period, because every gate is gated by phi2d. `make integrator-held` runs both phases at the nine points (18 operating points, about 8 s each) and writes `design/integrator_held.txt`; `tests/test_held.py` reruns ff 125 C in CI, compares it with the committed file within 2 % (0.2 uA on the leakage) and fails when the weighted leakage there exceeds 10 uA. A record that is missing or garbled, an operating point that does not converge, or a balance that misses out_cm = vcm + cmc - cmb by 2 mV fails the run.
+
+`python3 -m lubeloop.supply_count` (`make integrator-supply`) adds the OTA and reference of the held runs, the sizer's switching charge at each point (`design/integrator.toml`, `[supply.points]`) and the weighted leakage into `design/integrator_supply.txt`. `tests/after_signoff/check_supply_count.py` runs the schematic supply bench at ff 125 C and tt 27 C through `signoff sim` (about 15 s on two cores) and fails when the count and the bench lie more than 5 % apart.
 
 ## Time budget of the sign-off
 
