@@ -21,7 +21,7 @@ First review
      - With Ci equal to Cs, the first integrator peaks at about 75.5 mV (hand bound 77 mV), because it only carries shaped quantization noise. Scaling that peak to 0.225 V takes Cs/Ci near 2.98, so beta drops from the assumed 0.43 to about 0.2, and the original loads would need about 1000 uA to settle.
      - serious
      - Cs/Ci comes from the loop before sizing. The load is cut to about 0.2 pF per side, and the budget is redone at ss 125 C with the supply row marked at risk.
-     - A requirements test that Cs/Ci of the design case is within 5 % of 2.98 and that the unit-gain peak stays under the hand bound, plus the sizer's supply prediction at all nine points. Partly: ``tests/test_loop.py`` checks both on the scaled behavioural loop (Cs/Ci = 2.991, peak 75.2 mV against 77.0 mV), and ``design/requirements.toml`` carries the ratio to the sizer. The supply prediction comes with the joint sizer.
+     - A requirements test that Cs/Ci of the design case is within 5 % of 2.98 and that the unit-gain peak stays under the hand bound, plus the sizer's supply prediction at all nine points. Partly: ``tests/test_loop.py`` checks both on the scaled behavioural loop (Cs/Ci = 2.991, peak 75.2 mV against 77.0 mV), and ``design/requirements.toml`` carries the ratio to the sizer. The supply prediction at all nine points is ``design/integrator_supply.txt`` (``lubeloop.supply_count``: the OTA and leakage of the held runs and the sizer's switching charge), which ``tests/after_signoff/check_supply_count.py`` compares with the schematic supply bench at ff 125 C and tt 27 C within 5 % in CI.
    * - R2
      - One reference pair drives the whole of Cs. A sample at u = 0 then steps the output by 1.76 V, far outside the range, so the fit cannot measure charge transfer where the loop actually works.
      - serious
@@ -247,7 +247,7 @@ The integrator drawn around the redrawn OTA missed settling at every point and s
    * - H1
      - The OTA was sized in its own step network, without the integrator's switches, CMFB and wiring. The real switches and CMFB take the time constant from 0.84 to 1.48 ns (0.058 % to 1.31 % at ss 125 C), and the extracted wiring added as capacitors takes the schematic to 5.21 % (6.29 % on the extraction). Scaling every OTA finger meets 0.5 % with that wiring only at 2.3 times, about 1 mA, because the OTA's own capacitance grows with it.
      - The integrator is sized as one circuit, on its schematic settle and supply benches with a parasitic model of its nets. The layout is drawn to at most 60 fF on the virtual ground and shared plate together and 30 fF on each output, a side, and the schematic target is 0.3 % at ss 125 C with that wiring.
-     - Not covered yet. The integrator is not yet sized as one circuit (issue 29), and the wiring budget and the wiring model come with issues 27 and 28. The settling row runs at nine points on the extraction in every sign-off and misses ([sign-off]).
+     - Not covered yet. The integrator is not yet sized as one circuit (issue 29), and the wiring budget and the wiring model come with issues 27 and 28. The settling row runs at nine points on the extraction in every sign-off and misses (1.15 to 6.09 % in the sign-off run of doc/integrator.md, against 1.20 to 6.31 % for the first design).
    * - H2
      - The vg switch was sized to a 0.05 ns RC, 136 um of native device with 266 fF on the node when on. At two or three times its on-resistance the error falls from 1.31 to 0.92 %. A PMOS or a transmission gate there is worse (1.8 to 10.9 %), and vcmi at 0.8 V needs 15 % less native width.
      - The vg and vcmi widths are chosen where the simulated settle error is least, with both resistance and capacitance in the run, and vcmi keeps at least 40 mV of tail margin at every point.
@@ -267,7 +267,7 @@ The integrator drawn around the redrawn OTA missed settling at every point and s
    * - H6
      - Every integrator bench started cmc and the outputs from the balance found at tt 27 C. At ff 125 C the settle bench then held the output common mode at 0.39 to 0.42 V against vcm 0.6 V, and the supply bench's common mode still moved 0.12 V over its counted periods, so a held bench measured the OTA at the wrong operating point.
      - Initial conditions come from each point's own balance, and every held bench fails when the output common mode is more than 20 mV from its balance at the read.
-     - Covered: the first transient, settle and supply benches find the integrator's own balance inside each run (``lubeloop/balance.py``), and the settle bench prints the distance of the output common mode at the read from it as ``settle.cm_offset_mv``, which the binding row ``settling_cm_offset`` holds to 20 mV; ``tests/test_balanced_start.py`` runs the settle deck on the schematic at ff 125 C from tt 27 C's balance and the check fails it. A run from its own balance also misses the 20 mV (21 to 35 mV on the schematic, [sign-off] on the extraction), because the vg switches' channel charge moves the common mode in the first phase 2; that case is a listed miss.
+     - Covered: the first transient, settle and supply benches find the integrator's own balance inside each run (``lubeloop/balance.py``), and the settle bench prints the distance of the output common mode at the read from it as ``settle.cm_offset_mv``, which the binding row ``settling_cm_offset`` holds to 20 mV; ``tests/test_balanced_start.py`` runs the settle deck on the schematic at ff 125 C from tt 27 C's balance and the check fails it. A run from its own balance also misses the 20 mV (21 to 35 mV on the schematic, 22 to 47 mV on the extraction), because the vg switches' channel charge moves the common mode in the first phase 2; that case is a listed miss.
    * - H7
      - The rails and rings carry about 18400 of the 25700 extracted resistors. The settle deck at ss 125 C reads 6.31 % on the extraction as it is and 5.04 % with every rail piece merged into an ideal rail, and runs in 44 s instead of 71 s, so the rails' resistance costs 1.3 points of settling and a third of the run time.
      - Rails and rings are wide straps with few resistive pieces. The logic and the OTA have straps of their own, joined only at the ports, so the gates' switching current does not cross the OTA's source and tail connections.
@@ -275,7 +275,7 @@ The integrator drawn around the redrawn OTA missed settling at every point and s
    * - J1
      - The switched-capacitor CMFB settles where out_cm = vcm + cmc - cmb, and the OTA balances with cmc 40 to 54 mV under cmb. A start from a continuous common-mode loop that holds out_cm at vcm is then about 51 mV off, and a 20 mV check voids a correct run. Under the tail fault the balance is near 0.82 V, and from the good circuit's balance the settle bench prints nothing, so the fault cannot count.
      - The balance is the CMFB's own DC relation, cmc = cmb + (out_cm - vcm), computed inside each run from the netlist under test, so a faulted copy finds its own. The 20 mV check is made at the read of held benches.
-     - Covered: the balance is the CMFB's own DC relation as a stand-in, solved from the netlist under test in each run; ``tests/test_balance.py`` holds it to 2 mV (cases at 1.9 and 2.1 mV) and every deck to the same balance lines; the tail fault's copy finds its own balance (0.68 V at ss 125 C on the schematic) and prints a settling figure ([sign-off]).
+     - Covered: the balance is the CMFB's own DC relation as a stand-in, solved from the netlist under test in each run; ``tests/test_balance.py`` holds it to 2 mV (cases at 1.9 and 2.1 mV) and every deck to the same balance lines; the tail fault's copy finds its own balance (0.68 V at ss 125 C on the schematic) and prints a settling figure (10.27 to 24.22 % on the extraction, with its balance at 0.654 to 0.686 V).
    * - J2
      - The switched gate nets (phi2db, the NAND2 and NOR2 outputs and the bit-inverter outputs) charged 701 fF of wiring a period on the first layout, 54 uA by themselves, and no layout target covered them.
      - The switched gate nets have a wiring target of their own, at most 200 fF charged a period (15 uA at ff 125 C), in the budget table, the floorplan's targets and the wiring model.

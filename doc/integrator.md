@@ -114,18 +114,18 @@ The wires into the OTA run in met4, which the OTA uses only for two joins of its
 
 The picture (`make layout-picture`) draws the layers up to met3, so the MIM units show as their met3 plates and the met4 tracks and wires into the OTA are not drawn.
 
-The figures below come from a whole `signoff run signoff/integrator.toml -j 4` of this layout on the work machine, with the committed `design/integrator.toml`.
+The figures below come from a whole `signoff run signoff/integrator.toml -j 6` of this layout in a copy of the tree on the work machine, with the committed `design/integrator.toml`; the first design's are in parentheses.
 
 | figure | value |
 |---|---|
-| cell (bounding box) | 509.6 x 125.8 um, 64081 um2 (stretch row 10000 um2: missed) |
-| DAC block | 232.6 um wide, pitch 5.4 um, 264 MIM units (88 active, 176 dummies) |
-| LVS | 897 devices and 409 nets, matched uniquely after netgen merges parallel fingers and units |
-| RC extraction | 25738 resistors and 11431 capacitors, both cells in 31 s (four jobs) |
-| wiring on vgp, vgn | 107.9 and 114.0 fF |
-| wiring on bpp, bpn | 124.1 and 126.0 fF |
+| cell (bounding box) | 508.75 x 112.95 um, 57463 um2 (64081 um2; stretch row 10000 um2: missed) |
+| DAC block | pitch 5.4 um, 264 MIM units (88 active, 176 dummies) |
+| LVS | 1019 devices and 470 nets, matched uniquely after netgen merges parallel fingers and units (897 and 409) |
+| RC extraction | 29643 resistors and 12638 capacitors (25738 and 11431), both cells in 22 s |
+| wiring on vgp, vgn | 106.9 and 112.7 fF (107.9 and 114.0) |
+| wiring on bpp, bpn | 124.0 and 126.1 fF (124.1 and 126.0) |
 
-The wiring is every extracted capacitor that touches the net (`integrator_wiring`); the MIM units themselves are devices and are not in it. On each virtual ground about 38 fF goes to vss, 30 fF to the shared plate of its side (in phase 2 the two are one node), 14 fF to the output of the same side and 6 fF to phi2. The 14 fF across Ci is almost all inside the Ci units (about 1.4 fF between the plates of each unit, outside its capm), and the Cs units carry the same share between their plates, so the ratio keeps. Moving the output track out of the row and the supply tracks between the outputs and the virtual grounds in the channel took 3.1 fF of it away (17.0 fF before). Most of the resistors lie on vdd and vss, in the tap rows of the gates and the slices and in the OTA's own rings.
+The wiring is every extracted capacitor that touches the net (`integrator_wiring`); the MIM units themselves are devices and are not in it. On the first design's extraction, each virtual ground had about 38 fF to vss, 30 fF to the shared plate of its side (in phase 2 the two are one node), 14 fF to the output of the same side and 6 fF to phi2. The 14 fF across Ci is almost all inside the Ci units (about 1.4 fF between the plates of each unit, outside its capm), and the Cs units carry the same share between their plates, so the ratio keeps. Moving the output track out of the row and the supply tracks between the outputs and the virtual grounds in the channel took 3.1 fF of it away (17.0 fF before). Most of the resistors lie on vdd and vss, in the tap rows of the gates and the slices and in the OTA's own rings.
 
 ## Settling and supply current
 
@@ -190,11 +190,15 @@ The changes tried on the schematic copy, each with its cost: vg switches of 10 f
 
 ### Tail fault
 
-`tests/faults/tail_half_width.patch` halves the fingers of the OTA's tail device (26 of 1.85 um in place of 52), and the fault's build remakes the schematic and both layouts. In the same sign-off run the faulted integrator read 9.94 % (ff -40 C) to 23.80 % (ss 125 C) on the settling row, with the output common mode near 0.82 V and a step that reaches only about +-0.19 V. Its hold still moves back towards the read, so the settle bench prints its figure only because the error minus the most the tail can still return, summed as a geometric series of the last two 10 ns windows, stays far over the limit. signoff counts no catch while the settling row fails without the fault too, so the fault stays on `signoff/pending`.
+`tests/faults/tail_half_width.patch` halves the fingers of the OTA's tail device (26 of 1.85 um in place of 52), and the fault's build remakes the schematic and both layouts. The faulted copy finds its own balance, with the outputs at 0.654 to 0.686 V and cmc at 0.662 to 0.740 V, and from there it steps nearly the whole range (0.544 V up and 0.548 V down at ss 125 C) and settles within the hold. In the `-j 6` sign-off run above it read 10.27 % (ff -40 C) to 24.22 % (ss 125 C) on the settling row, with the output common mode at the read 8 to 23 mV from its balance. With the first benches, which started it from the good circuit's balance, it read 9.94 to 23.80 % from outputs near 0.82 V that stepped only about +-0.19 V and printed a figure only as a sure miss. signoff counts no catch while the settling row fails without the fault too, so the fault stays on `signoff/pending`.
 
 ## First transient
 
-`benches/integrator_first.sp` (described in `doc/benches.md`) runs the extracted integrator at tt 27 C for seven periods with the codes 16, 14, 17, 15, 15, 16, 15 and both inputs at 0.6 V, and reads the differential output at each falling edge of phi2. The sign-off column is from the clean-clone CI run of this issue (50 ps ceiling on the timestep, 196 s), whose extraction is the same, line for line, as that of the pinned sign-off run above.
+`benches/integrator_first.sp` (described in `doc/benches.md`) runs the extracted integrator at tt 27 C for seven periods with the codes 16, 14, 17, 15, 15, 16, 15 and both inputs at 0.6 V, and reads the differential output at each falling edge of phi2. It now starts from the integrator's own balance.
+
+On this design's extraction (the `-j 6` sign-off run above) the steps read -59.88, +172.62, -172.71, +56.93, +57.55, -58.00 and +56.92 mV against -60, +180, -180, +60, +60, -60 and +60 by hand. Steps 4 and 7 fall 5.1 % short and the others lie within 5 %, so the check of `tests/after_signoff/check_first_transient.py` stays a listed miss. The output common mode ends at 0.553 V, 47 mV under vcm and 17 mV under this point's balance (0.5698 V).
+
+The table below is of the first design. Its sign-off column is from the clean-clone CI run of the issue that added the bench (50 ps ceiling on the timestep, 196 s), whose extraction is the same, line for line, as that of the pinned sign-off run of that issue.
 
 | cycle | code | by hand (mV) | sign-off, 50 ps (mV) | same extraction, 10 ps (mV) | other extraction, 50 ps (mV) | other extraction, 10 ps (mV) | schematic (mV) |
 |---|---|---|---|---|---|---|---|
@@ -208,8 +212,8 @@ The changes tried on the schematic copy, each with its cost: vg switches of 10 f
 
 The 10 ps columns are the same decks run directly in ngspice, outside signoff (about 600 s of one core each). The timestep moves no step by more than 0.45 mV. The other extraction is that of an earlier sign-off run of the same layout in another copy of the tree: its netlist numbers and splits the RC pieces of several nets differently, and it reads every step about 2 mV nearer the hand value. Why two extractions of one layout give steps 2 mV apart was not found. The schematic column is a `signoff sim --schematic` run at a 20 ps ceiling.
 
-In the sign-off's extraction four of the seven steps miss the 5 % of `tests/after_signoff/check_first_transient.py` (170.4 against 180 mV and 54.9, 55.8 and 55.1 against 60 mV), which keeps it as a listed miss. The steps fit a charge transfer about 4 % low, against about 1.7 % low on the schematic. The settle bench above finds every step still moving when phi2 falls, by 2.5 % of a full-scale step at tt 27 C, and that accounts for a shortfall of this size.
+In that extraction four of the seven steps missed the 5 % of `tests/after_signoff/check_first_transient.py` (170.4 against 180 mV and 54.9, 55.8 and 55.1 against 60 mV), which keeps it as a listed miss. The steps fit a charge transfer about 4 % low, against about 1.7 % low on the schematic. The settle bench above finds every step still moving when phi2 falls, by 2.5 % of a full-scale step at tt 27 C, and that accounts for a shortfall of this size.
 
-The output common mode ends at 0.557 V, 43 mV under vcm (0.561 V on the schematic), which misses the check's 10 mV. The CMFB settles where vcm + cmc - cmb equals the output common mode, and the OTA balances with cmc about 40 mV under cmb, because at cmc = cmb its sink halves carry 99.5 uA where the folded branch leaves 81 uA. This is a ratio of the OTA's sizing, not of the CMFB.
+In the first design the output common mode ended at 0.557 V, 43 mV under vcm (0.561 V on the schematic), which misses the check's 10 mV. The CMFB settles where vcm + cmc - cmb equals the output common mode, and the OTA balances with cmc about 40 mV under cmb, because at cmc = cmb its sink halves carry 99.5 uA where the folded branch leaves 81 uA. This is a ratio of the OTA's sizing, not of the CMFB.
 
-The run also shows large common-mode steps. When phi2 rises the common mode of the virtual grounds jumps from 0.91 to 1.15 V, and when it falls it drops to about 0.75 V, from the channel charge of the 136 um vg switches and the 58 um vcmi switches. The output common mode swings between 0.47 and 0.76 V through a period. The differential reads are not disturbed by it, but the input pair loses its headroom for the first nanosecond of phase 2.
+The runs also show large common-mode steps. When phi2 rises the common mode of the virtual grounds jumps from 0.91 to 1.15 V, and when it falls it drops to about 0.75 V, from the channel charge of the 136 um vg switches and the 58 um vcmi switches. The output common mode swings between 0.47 and 0.76 V through a period. The differential reads are not disturbed by it, but the input pair loses its headroom for the first nanosecond of phase 2.
