@@ -65,10 +65,10 @@ def test_every_figure_was_read(values):
     assert not bad, f"not finite: {', '.join(bad)}"
 
 
-@pytest.mark.xfail(reason="extracted at tt 27 C in the sign-off run: steps 4 and 7 fall 5.1 % short "
-                          "(56.9 against 60 mV) and the others lie within 5 % (172.6 against 180), while "
-                          "the schematic stays within 2 %; the settle bench finds every step still moving "
-                          "when phi2 falls (doc/integrator.md)")
+@pytest.mark.xfail(reason="extracted at tt 27 C, steps 4 and 7 sit at the edge of the 5 %: 56.9 against "
+                          "60 mV (5.1 % short) in one sign-off run's extraction and 57.3 mV (4.5 %) in the "
+                          "clean-clone CI run's, while the schematic stays within 2 %; the settle bench finds "
+                          "every step still moving when phi2 falls (doc/integrator.md)", strict=False)
 def test_steps_match_the_charge_of_cs_and_ci(values):
     array = read_sizing(SIZING)["array"]
     hand = [step * 10 / array["ci_units"] for step in HAND_MV_AT_10_UNITS]

@@ -110,42 +110,32 @@ The held runs give the two static parts of the supply current on the schematic: 
 
 ## Time budget of the sign-off
 
-The sign-off must fit within 45 minutes on two cores, so that CI ends within 60. Every bench of the integrator runs on its RC extraction (25738 resistors and 11431 capacitors), which ngspice solves with KLU. What a run costs is set by its timestep more than by its simulated length. With a 20 ps ceiling every nanosecond took 3.5 to 3.9 s of one core. With a 200 ps ceiling the step is set by the circuit: a clocked period of the supply bench costs about 1.1 s of one core per simulated ns, a hold in phase 2 about 0.2 s, and parsing the netlist and the operating point about 13 s a run.
+The sign-off must fit within 45 minutes on two cores, so that CI ends within 60. Every bench of the integrator runs on its RC extraction, which ngspice solves with KLU. What a run costs is set by its timestep and by the cost of factoring the matrix at each step.
 
-The table gives the one-core time of every run of the sign-off of this tree, pinned to two cores with `-j 2` (`taskset -c 4,5 signoff run signoff/integrator.toml -j 2` in a copy of the tree, 35 min 34 s in all, of which spec took 1542 s and faults 591 s), and, for the benches of the plan that do not exist yet, an estimate at these rates for the stimulus their issue describes.
+The layout with the standard-threshold gates does not fit. Its extraction has 29643 resistors and 12638 capacitors (25738 and 11431 before), and 21530 and 22678 resistor ends on vdd and vss (16916 and 19964). In a standalone run of the settle deck at ss 125 C, up direction, on one core, ngspice took the same 438 time points as on the first layout (441) but spent 36.1 s factoring the matrix against 19.4 s, 48.9 s of transient against 35.2 s. The rail mesh of the redrawn gate rows is the likely cause of the extra fill-in; the small netlist of wide rail straps is the redraw of issue 28 (design review H5, H7). Each integrator run also solves its balance first, 8 to 36 s of one core on the extraction.
 
-| bench | cell | simulated per run | runs a point | points | one core | at ss 125 C | status |
+The table gives the one-core time of every run of the clean-clone CI run of this issue, pinned to two cores (`taskset -c 6,7`, `-j 2`): spec took 2854 s and faults 1025 s, 64.7 minutes of sign-off and 75.2 minutes of CI, against 1462 s, 622 s, 34.8 and 41.5 minutes on the first layout. The first-layout column is from the pinned run of the settle and supply issue.
+
+| bench | cell | simulated per run | runs a point | points | one core | at ss 125 C | first layout, at ss 125 C |
 |---|---|---|---|---|---|---|---|
-| loopgain (phase 2 and hold loop) | ota | AC | 2 | 9 | 5.3 min | 11 s | in CI |
-| cmloop | ota | AC | 1 | 9 | 2.9 min | 12 s | in CI |
-| ota_step (20 ps ceiling) | ota | 81 ns | 1 | 9 | 4.6 min | 27 s | in CI |
-| integrator_first (50 ps ceiling) | integrator | 109 ns | 1 | 1 (tt 27 C) | 3.3 min | not run there | in CI |
-| settle (200 ps ceiling) | integrator | 2 x 75 ns, one phase 1, one phase 2 and a 60 ns hold a direction | 1 (both directions) | 9 | 13.7 min | 56 s | in CI |
-| supply (200 ps ceiling) | integrator | 94 ns, six clocked periods | 1 | 9 | 17.7 min | 118 s | in CI |
-| tail fault (the settling row alone, one job) | integrator | as settle | 1 | 9 | 9.8 min, all of it on one core | 67 s | in CI |
-| gain | integrator | a staircase to the levels nearest +-0.15 V, about 6 levels of one clocked period and a 15 ns hold | 1 | 9 | about 21 min | about 140 s | issue 19 |
-| range | integrator | the same staircase out to the rails, about 16 levels | 1 | 9 | about 53 min | about 350 s | issue 19 |
-| psrr | integrator | held in phase 2, a tone on vdd, a lock-in over two periods of a 2 MHz tone at a 1 ns ceiling | 10 samples | 1 (tt) | about 17 min | | issue 19 |
-| noise (.noise and a capacitance read) | ota and integrator | AC | 1 | 9 | a few min | | issue 20 |
-| noise (transient-noise check) | integrator | to be set in issue 20 | | 1 | not estimated | | issue 20 |
-| sndr (fit) | integrator | a charge-transfer sweep of about 64 clocked periods (1 us) | 1 | 9 | about 165 min | about 1100 s | issue 21 |
+| loopgain (phase 2 and hold loop) | ota | AC | 2 | 9 | 10.5 min | 24 s | 11 s |
+| cmloop | ota | AC | 1 | 9 | 4.8 min | 23 s | 12 s |
+| ota_step (20 ps ceiling) | ota | 81 ns | 1 | ss 125 C only from now on (9 in that run, 9.5 min) | about 1 min | 59 s | 27 s |
+| integrator_first (50 ps ceiling) | integrator | 109 ns and the balance | 1 | 1 (tt 27 C) | 6.8 min | not run there | 3.3 min at tt 27 C |
+| settle (200 ps ceiling) | integrator | the balance, then 2 x 75 ns | 1 (both directions) | 9 | 21.1 min | 126 s | 56 s |
+| supply (200 ps ceiling) | integrator | the balance, then 94 ns, six clocked periods | 1 | 9 | 34.9 min | 227 s | 118 s |
+| tail fault (the settling row alone, one job) | integrator | as settle, after the copy's build and extraction | 1 | 9 | most of the 1025 s of faults, all on one core | | 67 s |
 
-The sign-off of this issue fits: 35.6 minutes on two cores, with the spec phase at 25.7 minutes and the faults at 9.9. The 45 minutes leave about 9.4 minutes on two cores for the benches of issues 19 to 21, and at these rates the staircases of the gain and range rows alone need about 37. So those issues cannot keep the stimuli as planned. These are the levers, by size:
+The loopgain and cmloop runs of the unchanged OTA also took about twice as long as in the earlier run, so part of the rise may be the machine and not the netlist; the settle deck's standalone comparison above is on one machine.
 
-- The fit of the SNDR row cannot run at nine points on the extraction. It needs far fewer periods, or fewer points with a written reason.
-- The range and gain rows need far fewer levels, a hold that only lasts until the settled check passes, or one run that both read (a staircase whose first levels give the gain figure).
-- The tail fault costs 9.8 minutes on one core, because signoff runs a fault's row with one job. While the settling row fails without the fault, the fault cannot be caught, and it still runs every point.
-- integrator_first (3.3 min) can go once the settle and supply benches read the same edges.
-- The cost per clocked nanosecond is set by the size of the extraction, most of whose resistors lie on vdd and vss in the tap rows of the gates and slices. A layout with fewer rail pieces would make every integrator bench cheaper.
-
-What this issue shortened: the settle hold runs 60 ns at a 200 ps ceiling in place of 40 ns at 20 ps, both directions run in one deck, the supply bench runs six periods in place of eight and counts four, and the first transient runs at a 50 ps ceiling in place of 20 ps (its steps moved by at most 0.45 mV against a 10 ps run). No limit changed.
+The benches of the plan that do not exist yet (gain, range, psrr, noise, sndr; the estimates of the settle and supply issue) have no room left at all. What this issue took out: the OTA step bench runs at ss 125 C only, as the second method of `tests/after_signoff/check_settle.py`, now that the integrator's settle bench carries the settling row at nine points (H5). The levers that remain are those of the first layout: a small extraction, fewer levels and periods in the gain, range and fit stimuli, and the tail fault's nine runs on one core while it cannot be caught. No limit changed.
 
 ## In the sign-off run
 
 `signoff/integrator.toml` runs these benches on the RC extraction of `ota` (`parasitics = "rc"`) at the nine points, as stretch rows that gate nothing but one:
 
 - `loopgain`: A0, crossover and margin of the phase-2 loop (`ota_a0`, `ota_ugf`, `ota_pm`), and the same deck with Cs at 1 fF for the hold loop of phase 1 (`ota_hold_ugf`, `ota_hold_pm`, through the row's `at = {cs = ["1f"]}`). The sizer accepts a point at 65 degrees or more for the phase-2 loop and 40 or more for the hold loop.
-- `ota_step`: the step deck above, with `benches/ota_step_post.py` (`lubeloop.step.post`) reading its `step.txt` and printing `error_pct` (`ota_step_error`). It is the OTA's share of the settling row; the integrator's own settle bench comes later.
+- `ota_step`: the step deck above, with `benches/ota_step_post.py` (`lubeloop.step.post`) reading its `step.txt` and printing `error_pct` (`ota_step_error`), at ss 125 C only. It is the OTA's share of the settling row and the second method of the integrator's settle bench.
 - `extraction` (`lubeloop/extraction.py`, a command bench with no corners): it reads the extracted netlist of `ota` against the schematic netlist and prints the wiring of the folding nodes, outputs and inputs (every capacitor that touches the net, the RC pieces of a net counted as one), the couplings of the folding nodes to each other and to the outputs, and `stray_devices`, the number of extracted transistors that match no schematic device by model, size and nets and are no dummy with gate, drain and source on the rail of their well. LVS drops a device whose terminals all sit on one net, so a dummy shorted onto a signal net passes LVS while it loads that net (design review F1). `ota_stray_devices` is the one binding row of the OTA, at most 0; the wiring rows are stretch rows. `.ci/run` then checks that `design/ota_extracted.toml`, the committed summary that the parasitic model is tested against, is what the run extracted (2 % on every figure).
 - `cmloop` (`benches/cmloop.sp`, `lubeloop/cmloop.py`): the loop gain of the common-mode loop through cmc. The OTA sits in the phase-2 network of the loopgain bench, and Cc and Csc (0.05 pF each per side, Csc until the integrator's sizing sets it) connect each output to a sense node, which is the capacitive divider of the switched-capacitor CMFB in phase 2. Tian's probe breaks the loop between the sense node and cmc (a 0 V source and a current source into cmc, one AC run each). The sense node has no DC path, so the ideal common-mode loop of the other benches sets its DC level through 1e9 Ohm, whose pole against the divider lies near 800 Hz, five decades under the crossover. The post script prints the loop gain at 10 Hz, the crossover and the margin (`ota_cm_ugf`, `ota_cm_pm`); the design's floor is 45 degrees, which the sizer does not screen. `tests/test_cmloop.py` checks the measure against a single-pole loop worked by hand.
 - `integrator_first` at tt 27 C only (stretch rows `first_step1` to `first_step7`, `first_cm_error`, `first_cm_last`), as described above.

@@ -129,7 +129,7 @@ The wiring is every extracted capacitor that touches the net (`integrator_wiring
 
 ## Settling and supply current
 
-The settle and supply benches (`benches/settle.sp` and `benches/supply.sp`, described in `doc/benches.md`) run on the RC extraction at the nine points of the sign-off. The settle bench steps outp - outn across the whole range, -0.3 V to +0.3 V and back, in one phase 2 and reads the error where phi2 falls against the end of a 60 ns hold. The supply bench runs six periods of the design case's loop and averages the current from vdd over the last four. Both start from the integrator's own balance. The figures of this design come from a whole `signoff run signoff/integrator.toml -j 6` of this tree in a copy on the work machine; the idd column of the first design is from the clean-clone CI run of the previous issue.
+The settle and supply benches (`benches/settle.sp` and `benches/supply.sp`, described in `doc/benches.md`) run on the RC extraction at the nine points of the sign-off. The settle bench steps outp - outn across the whole range, -0.3 V to +0.3 V and back, in one phase 2 and reads the error where phi2 falls against the end of a 60 ns hold. The supply bench runs six periods of the design case's loop and averages the current from vdd over the last four. Both start from the integrator's own balance. The figures of this design come from a whole `signoff run signoff/integrator.toml -j 6` of this tree in a copy on the work machine; the clean-clone CI run of this issue read the same settling figures within 0.01 points and the same idd within 0.1 uA. The idd column of the first design is from the clean-clone CI run of the previous issue.
 
 | point | settle up (%) | settle down (%) | envelope (%) | common mode at the read, up / down (mV) | idd (uA) | inputs (uA) | idd, first design (uA) |
 |---|---|---|---|---|---|---|---|
@@ -196,7 +196,7 @@ The changes tried on the schematic copy, each with its cost: vg switches of 10 f
 
 `benches/integrator_first.sp` (described in `doc/benches.md`) runs the extracted integrator at tt 27 C for seven periods with the codes 16, 14, 17, 15, 15, 16, 15 and both inputs at 0.6 V, and reads the differential output at each falling edge of phi2. It now starts from the integrator's own balance.
 
-On this design's extraction (the `-j 6` sign-off run above) the steps read -59.88, +172.62, -172.71, +56.93, +57.55, -58.00 and +56.92 mV against -60, +180, -180, +60, +60, -60 and +60 by hand. Steps 4 and 7 fall 5.1 % short and the others lie within 5 %, so the check of `tests/after_signoff/check_first_transient.py` stays a listed miss. The output common mode ends at 0.553 V, 47 mV under vcm and 17 mV under this point's balance (0.5698 V).
+On this design's extraction (the `-j 6` sign-off run above) the steps read -59.88, +172.62, -172.71, +56.93, +57.55, -58.00 and +56.92 mV against -60, +180, -180, +60, +60, -60 and +60 by hand. Steps 4 and 7 fall 5.1 % short and the others lie within 5 %. In the clean-clone CI run's extraction of the same layout the same steps read 57.27 and 57.29 mV, 4.5 % short, so the check of `tests/after_signoff/check_first_transient.py` sits at its edge and stays a listed miss that may pass. The output common mode ends at 0.553 V, 47 mV under vcm and 17 mV under this point's balance (0.5698 V).
 
 The table below is of the first design. Its sign-off column is from the clean-clone CI run of the issue that added the bench (50 ps ceiling on the timestep, 196 s), whose extraction is the same, line for line, as that of the pinned sign-off run of that issue.
 
