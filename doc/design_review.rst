@@ -145,7 +145,7 @@ The intervals that define it:
      - phi1d or phi2d falling
      - 0.15
 
-phi2 is high for 7.8125 - 0.25 = 7.5625 ns. phi1 is high for what is left of the period, 15.625 - 7.5625 - 2.0 - 0.25 = 5.8125 ns. The thermometer bits d[30:0] are produced in the decision time and must be stable before phi2 rises. Only the falling edges of phi1d and phi2d are delayed, and phi2d still falls 0.10 ns before phi1 rises, so the delayed phase 2 never overlaps phase 1.
+phi2 is high for 7.8125 - 0.25 = 7.5625 ns. phi1 is high for what is left of the period, 15.625 - 7.5625 - 2.0 - 0.25 = 5.8125 ns. The thermometer bits d[30:0] are produced in the decision time and must be stable before phi2 rises. Only the falling edges of phi1d and phi2d are delayed, and phi2d still falls 0.10 ns before phi1 rises, so phi2d and phi1 never overlap at the ports.
 
 Review of the revision after the first extraction
 -------------------------------------------------

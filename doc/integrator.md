@@ -40,6 +40,8 @@ Every unit takes its bit and the inverse of it. Unit k of the p side takes d[k] 
 
 The reference switches are gated with phi2d rather than phi2, so that they open after the vg switch at the end of phase 2, as the input switches open after the vcmi switch at the end of phase 1.
 
+The reference switches open one gate (refp) or two gates (refn) after phi2d falls, so they still conduct for a fraction of a nanosecond after phi1d has closed the input switches. At the start of every phase 1 each unit therefore passes charge between the input and a reference.
+
 The CMFB is switched-capacitor. Cc (2 units) lies from each output to cmc. Csc (1 unit) a side is switched between vcm and cmb in phase 1 and across Cc in phase 2, so the loop settles where the charge on Csc stops changing, with the output common mode at vcm + (cmc - cmb). The control node cmc has no DC path, so every bench of the integrator first solves the integrator's own balance with a continuous stand-in for the CMFB and starts from there (`lubeloop/balance.py`, described in `doc/benches.md`).
 
 ## Sizing

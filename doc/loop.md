@@ -56,6 +56,8 @@ The loop then sweeps each figure of the first integrator with the injected noise
 | slew rate | 63 V/us | no row |
 | SNDR with every figure at its limit | 74.2 dB | 70 dB |
 
+The linear range is the widest differential output interval around zero over which the incremental open-loop gain stays within 3 dB of its value at zero output.
+
 The loop itself asks little of the first integrator's gain and settling, because in this topology the integrators carry only shaped quantization noise and a linear error of H_3 only moves the NTF's zeros a little. The noise row sets the SNDR, which sits 4.2 dB above its limit with the noise at its limit. The limits of DC gain, settling and range are therefore set by the circuit, not the loop, and the margin between the two columns is what the sizer can spend. The slew rate is the one figure of the table that the loop sets by itself.
 
 ## Benchmark
